@@ -1,0 +1,105 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+BUILD     := build/logic
+RTL       := $(wildcard rtl/*.sv)
+LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
+
+.PHONY: all clean test-logic
+
+all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice
+
+# verilator library for d_cosim
+# vlnggen names its output after a .v source, and with .sv sources alone it writes .so
+$(BUILD)/nesta_cosim.so: $(RTL)
+	rm -rf $(BUILD)/verilator
+	mkdir -p $(BUILD)/verilator
+	cd $(BUILD)/verilator && ngspice vlnggen -- --top-module nesta_cosim -Wno-fatal \
+		--x-assign 0 --x-initial 0 $(abspath $(RTL)) > vlnggen.log 2>&1
+	test -f $(BUILD)/verilator/.so || { cat $(BUILD)/verilator/vlnggen.log; exit 1; }
+	mv $(BUILD)/verilator/.so $@
+
+# blackboxes in the pin order of the kit's spice, supplies left out
+$(BUILD)/stdcell_pins.v: $(CELLS)
+	mkdir -p $(BUILD)
+	awk '/^\.subckt/ { \
+		list = ""; decl = ""; \
+		for (i = 3; i <= NF; i++) { \
+			if ($$i == "VDD" || $$i == "VSS") continue; \
+			list = list (list == "" ? "" : ", ") $$i; \
+			decl = decl "  inout " $$i ";\n"; \
+		} \
+		printf "(* blackbox *)\nmodule %s(%s);\n%sendmodule\n", $$2, list, decl; \
+	}' $< > $@
+
+# synthesis against the typical liberty
+# abc's scratch files and yosys's history go to build, which is all the build may write
+$(BUILD)/nesta_logic_net.v: $(LOGIC_RTL)
+	mkdir -p $(BUILD)/tmp
+	TMPDIR=$(abspath $(BUILD)/tmp) XDG_STATE_HOME=$(abspath $(BUILD)/tmp) yosys -q -l $(BUILD)/synth.log -p " \
+		read_liberty -lib $(LIBERTY); \
+		read_slang -D NESTA_CELLS --top nesta_logic $(LOGIC_RTL); \
+		synth -top nesta_logic -flatten; \
+		dfflibmap -liberty $(LIBERTY); \
+		abc -liberty $(LIBERTY); \
+		opt_clean -purge; \
+		rename -hide w:* i:* o:* %d %d; \
+		rename -hide c:*; \
+		opt_clean -purge; \
+		tee -o $(BUILD)/synth_stat.txt stat -liberty $(LIBERTY); \
+		write_verilog -noattr $@"
+
+# the kit's cells take VDD VSS last, and ports are named as in the cosim subckt
+$(BUILD)/nesta_logic_cells.spice: $(BUILD)/nesta_logic_net.v $(BUILD)/stdcell_pins.v Makefile
+	XDG_STATE_HOME=$(abspath $(BUILD)/tmp) yosys -q -p "read_verilog -lib $(BUILD)/stdcell_pins.v; read_verilog $<; \
+		hierarchy -top nesta_logic; \
+		write_spice -big_endian -pos VDD -neg VSS $(BUILD)/nesta_logic_raw.spice"
+	awk 'BEGIN { \
+		print ".subckt nesta_logic CK RST_N EN4 EN3 EN2 EN1 EN0 CMP4 CMP3 CMP2 CMP1 CMP0"; \
+		printf "+ PHASE"; \
+		split("ENL TRK TOP PRE CONV", group, " "); \
+		for (g = 1; g <= 5; g++) for (i = 4; i >= 0; i--) printf " %s%d", group[g], i; \
+		print ""; \
+		split("DNP DNN", group, " "); \
+		for (g = 1; g <= 2; g++) { \
+			printf "+"; \
+			for (c = 4; c >= 0; c--) for (b = 3; b >= 0; b--) printf " %s%d_%d", group[g], c, b; \
+			print ""; \
+		} \
+		print "+ DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID VDD VSS"; \
+	} \
+	/^X/ { \
+		line = $$1; \
+		for (i = 2; i < NF; i++) { \
+			net = $$i; \
+			if (net ~ /^[A-Z_]+\.[0-9]+$$/) { \
+				split(net, part, "."); \
+				if (part[1] == "DNP" || part[1] == "DNN") \
+					net = part[1] int(part[2] / 4) "_" (part[2] % 4); \
+				else \
+					net = part[1] part[2]; \
+			} else { \
+				gsub(/\./, "_", net); \
+				if (net ~ /^_/) net = "n" net; \
+			} \
+			line = line " " net; \
+		} \
+		print line " VDD VSS " $$NF; \
+	} \
+	END { print ".ends" }' $(BUILD)/nesta_logic_raw.spice > $@
+
+test-logic:
+	mkdir -p $(BUILD)/tests
+	iverilog -g2012 -o $(BUILD)/tests/reset.vvp $(LOGIC_RTL) tests/logic/nesta_reset_tb.sv
+	vvp -n $(BUILD)/tests/reset.vvp > $(BUILD)/tests/reset.log; status=$$?; \
+		cat $(BUILD)/tests/reset.log; exit $$status
+	iverilog -g2012 -o $(BUILD)/tests/bench.vvp $(LOGIC_RTL) tests/logic/nesta_logic_tb.sv
+	vvp -n $(BUILD)/tests/bench.vvp > $(BUILD)/tests/bench.log; status=$$?; \
+		cat $(BUILD)/tests/bench.log; exit $$status
+	grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/reset.log
+	grep -q '^failures = 0$$' $(BUILD)/tests/bench.log
+
+clean:
+	rm -rf $(BUILD)

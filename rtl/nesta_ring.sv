@@ -1,0 +1,53 @@
+module nesta_ring (
+  input  logic       RST_N,
+  input  logic [4:0] EN,
+  input  logic [4:0] SLOT_TOKEN,
+  input  logic [4:0] MID_TOKEN,
+  output logic [4:0] ENL,
+  output logic       VALID,
+  output logic [4:0] START,
+  output logic [4:0] NEXT_SLOT,
+  output logic [4:0] SECOND_SLOT,
+  output logic [4:0] SECOND_MID
+);
+
+  logic [4:0] first;
+  logic       empty;
+
+  // enables follow EN while RST_N is low and hold from its release
+  always_latch
+    if (!RST_N) ENL = EN;
+
+  always_comb begin
+    int count;
+    count = 0;
+    for (int i = 0; i < 5; i++)
+      count = count + int'(ENL[i]);
+    VALID = (count >= 4);
+  end
+
+  // With four or five channels enabled the lowest is channel 0 or 1. It takes
+  // the token on the first two slot edges, before the ring holds two tokens.
+  assign first = {3'b000, ~ENL[0], ENL[0]};
+  assign empty = ~|(SLOT_TOKEN & ~first);
+
+  // Each channel holds the slot token for two slots and passes it to the next
+  // enabled channel in ascending cyclic order. At most one channel is
+  // disabled, so the neighbours are at most two places away.
+  for (genvar c = 0; c < 5; c++) begin : view
+    localparam int Down2 = (c + 3) % 5;
+    localparam int Down1 = (c + 4) % 5;
+    localparam int Up1   = (c + 1) % 5;
+    localparam int Up2   = (c + 2) % 5;
+    localparam int Up3   = (c + 3) % 5;
+
+    logic previous;
+
+    assign previous       = ENL[Down1] ? SLOT_TOKEN[Down1] : SLOT_TOKEN[Down2];
+    assign START[c]       = ENL[c] & (previous | (empty & first[c]));
+    assign NEXT_SLOT[c]   = ENL[Up1] ? SLOT_TOKEN[Up1] : SLOT_TOKEN[Up2];
+    assign SECOND_SLOT[c] = ENL[Up1] & ENL[Up2] ? SLOT_TOKEN[Up2] : SLOT_TOKEN[Up3];
+    assign SECOND_MID[c]  = ENL[Up1] & ENL[Up2] ? MID_TOKEN[Up2] : MID_TOKEN[Up3];
+  end
+
+endmodule
