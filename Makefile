@@ -7,7 +7,7 @@ BUILD     := build/logic
 RTL       := $(wildcard rtl/*.sv)
 LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
-.PHONY: all clean test-logic
+.PHONY: all clean test test-scripts test-logic logic-figures convert
 
 all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice
 
@@ -43,6 +43,7 @@ $(BUILD)/nesta_logic_net.v: $(LOGIC_RTL)
 		read_slang -D NESTA_CELLS --top nesta_logic $(LOGIC_RTL); \
 		synth -top nesta_logic -flatten; \
 		dfflibmap -liberty $(LIBERTY); \
+		opt; \
 		abc -liberty $(LIBERTY); \
 		opt_clean -purge; \
 		rename -hide w:* i:* o:* %d %d; \
@@ -90,6 +91,7 @@ $(BUILD)/nesta_logic_cells.spice: $(BUILD)/nesta_logic_net.v $(BUILD)/stdcell_pi
 	} \
 	END { print ".ends" }' $(BUILD)/nesta_logic_raw.spice > $@
 
+# the bench runs under Icarus and under Verilator, which the co-simulation uses
 test-logic:
 	mkdir -p $(BUILD)/tests
 	iverilog -g2012 -o $(BUILD)/tests/reset.vvp $(LOGIC_RTL) tests/logic/nesta_reset_tb.sv
@@ -98,8 +100,37 @@ test-logic:
 	iverilog -g2012 -o $(BUILD)/tests/bench.vvp $(LOGIC_RTL) tests/logic/nesta_logic_tb.sv
 	vvp -n $(BUILD)/tests/bench.vvp > $(BUILD)/tests/bench.log; status=$$?; \
 		cat $(BUILD)/tests/bench.log; exit $$status
+	rm -rf $(BUILD)/tests/verilator
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --x-assign 0 --x-initial 0 \
+		--top-module nesta_logic_tb -Mdir $(BUILD)/tests/verilator -j 2 \
+		$(LOGIC_RTL) tests/logic/nesta_logic_tb.sv > $(BUILD)/tests/verilator.log 2>&1 \
+		|| { cat $(BUILD)/tests/verilator.log; exit 1; }
+	$(BUILD)/tests/verilator/Vnesta_logic_tb > $(BUILD)/tests/bench_verilator.log; status=$$?; \
+		grep -v '^- ' $(BUILD)/tests/bench_verilator.log; exit $$status
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/tests/reset.log
 	grep -q '^failures = 0$$' $(BUILD)/tests/bench.log
+	grep -q '^failures = 0$$' $(BUILD)/tests/bench_verilator.log
+
+# figures of the two logic benches for the sign-off; a bench that does not run prints nothing
+logic-figures:
+	mkdir -p $(BUILD)/figures
+	iverilog -g2012 -o $(BUILD)/figures/reset.vvp $(LOGIC_RTL) tests/logic/nesta_reset_tb.sv
+	iverilog -g2012 -o $(BUILD)/figures/bench.vvp $(LOGIC_RTL) tests/logic/nesta_logic_tb.sv
+	vvp -n $(BUILD)/figures/reset.vvp > $(BUILD)/figures/reset.log
+	vvp -n $(BUILD)/figures/bench.vvp > $(BUILD)/figures/bench.log
+	grep '^unknown_outputs = [0-9]*$$' $(BUILD)/figures/reset.log
+	grep '^failures = [0-9]*$$' $(BUILD)/figures/bench.log
+	grep '^checks = [0-9]*$$' $(BUILD)/figures/bench.log
+
+test-scripts:
+	tclsh tests/run.tcl
+
+test: test-scripts test-logic
+
+# the main job: a 128-word ramp through the whole converter at the typical corner, and its words
+convert: all
+	signoff sim signoff/nesta.toml ramp --corner tt --at spare=0 --out build/convert
+	tclsh scripts/words.tcl build/convert/spec/ramp/tt_spare_0/ramp.txt
 
 clean:
 	rm -rf $(BUILD)

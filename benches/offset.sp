@@ -1,19 +1,19 @@
 nesta comparator offset, ramp search at 0.4 V and 0 V common mode
 
-.param vcm=0.4 dstart=-0.096 dend=0.096 nstrobe=24 dstep=0 tramp=20n
+.param vcm=0.4 dstart=-0.096 dend=0.096 nstrobe=24 dstep=0.3
 
 * supplies
 VDD vdd 0 {vdd}
 VCMP vddc vdd 0
-* The reset source moves to 0.2 V once the switches are off, so that no plate crosses
-* it. A switch whose drain and source cross at zero current stalls the error control.
-VCM cmsrc 0 PWL(0 {vcm} 16n {vcm} 17n 0.2)
-RCM cmsrc cm 50
-CCM cm 0 1p
+* The reset level moves to 0.2 V once the switches are off, so that no plate crosses it.
+* It is driven stiff because a resistor on this node stalled the error control.
+VCM cm 0 PWL(0 {vcm} 16n {vcm} 17n 0.2)
 
-* clock, strobes at 22.5 ns and every 5 ns after
+* clock, strobes at 2.5 ns and every 5 ns after
+* The 20 fF of wire on each 50 ohm input keeps that node from stalling the error control.
 VCK cksrc 0 PULSE({vdd} 0 2.5n 50p 50p 2.45n 5n)
 RCK cksrc ck0 50
+CCK ck0 0 20f
 XCK1N ck1 ck0 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCK1P ck1 ck0 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCK2N ckb ck1 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -22,6 +22,7 @@ XCK2P ckb ck1 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.
 * conversion window from 20 ns
 VCV cvsrc 0 PULSE(0 {vdd} 20n 50p 50p 1u 2u)
 RCV cvsrc cv0 50
+CCV cv0 0 20f
 XCV1N cv1 cv0 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCV1P cv1 cv0 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCV2N conv cv1 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -30,16 +31,18 @@ XCV2P conv cv1 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4
 * top-plate reset until 15 ns
 VRS rssrc 0 PULSE(0 {vdd} 15n 50p 50p 1u 2u)
 RRS rssrc rs0 50
+CRS rs0 0 20f
 XRS1N rst rs0 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRS1P rst rs0 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSWP inp rst cm 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XSWN inn rst cm 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* bottom-plate ramp after the reset, then a step of dstep
-VBP bpsrc 0 PWL(0 0.5 16n 0.5 17n {0.5+dstart/2} {tramp} {0.5+dstart/2} {tramp+5n*nstrobe} {0.5+dend/2}
-+ {tramp+5n*nstrobe+0.1n} {0.5+dend/2} {tramp+5n*nstrobe+0.3n} {0.5+dend/2+dstep/2})
-VBN bnsrc 0 PWL(0 0.5 16n 0.5 17n {0.5-dstart/2} {tramp} {0.5-dstart/2} {tramp+5n*nstrobe} {0.5-dend/2}
-+ {tramp+5n*nstrobe+0.1n} {0.5-dend/2} {tramp+5n*nstrobe+0.3n} {0.5-dend/2-dstep/2})
+* bottom-plate difference: -0.3 V for the strobe at 22.5 ns so that OUT starts low,
+* the ramp from 25 ns, then a step of dstep for one more strobe
+VBP bpsrc 0 PWL(0 0.5 16n 0.5 17n 0.35 24.9n 0.35 25n {0.5+dstart/2} {25n+5n*nstrobe} {0.5+dend/2}
++ {25.1n+5n*nstrobe} {0.5+dend/2} {25.3n+5n*nstrobe} {0.5+dend/2+dstep/2})
+VBN bnsrc 0 PWL(0 0.5 16n 0.5 17n 0.65 24.9n 0.65 25n {0.5-dstart/2} {25n+5n*nstrobe} {0.5-dend/2}
++ {25.1n+5n*nstrobe} {0.5-dend/2} {25.3n+5n*nstrobe} {0.5-dend/2-dstep/2})
 RBP bpsrc bp 50
 RBN bnsrc bn 50
 
@@ -64,7 +67,9 @@ let pass = 0
 
 * Each common mode gets a coarse ramp of 8 mV a strobe in bottom-plate difference, a fine
 * ramp of 0.31 mV a strobe around the coarse flip, and two strobes at 1 mV below and above
-* the offset for the decision time. Strobe j falls at 22.5 + 5j ns, the ramps start at 20 ns.
+* the offset for the decision time. Ramp strobe j falls at 27.5 + 5j ns. The 0.3 V step
+* after each ramp makes OUT rise in every run, so a flip outside the ramp shows as an
+* index out of range instead of a failed measure.
 foreach level 0.4 0
   let pass = pass + 1
 
@@ -73,72 +78,81 @@ foreach level 0.4 0
   alterparam dstart = -0.096
   alterparam dend = 0.096
   alterparam nstrobe = 24
-  alterparam dstep = 0
+  alterparam dstep = 0.3
   reset
-  tran 0.2n 140n
+  tran 0.2n 150n
   meas tran vsupply find v(vdd) at=1n
   let vh = vsupply/2
-  meas tran tcoarse when v(out)=vh rise=1 td=23n
-  let jc = floor((tcoarse - 22.5e-9)/5e-9)
+  meas tran tcoarse when v(out)=vh rise=1 td=24n
+  let jc = floor((tcoarse - 27.5e-9)/5e-9)
   let dcross = -0.096 + 0.192*jc/24
   let fs = dcross - 0.005
   let fe = dcross + 0.005
   set coarse = $&jc
   set finestart = $&fs
-
-  * fine ramp
-  alterparam dstart = $&fs
-  alterparam dend = $&fe
-  alterparam nstrobe = 32
-  reset
-  tran 0.2n 180n
-  meas tran vsupply find v(vdd) at=1n
-  let vh = vsupply/2
-  meas tran tfine when v(out)=vh rise=1 td=23n
-  let diff = v(inp) - v(inn)
-  let jf = floor((tfine - 22.5e-9)/5e-9)
-  let ta = 22.5e-9 + 5e-9*jf
-  let tb = ta - 5e-9
-  meas tran dafter find diff at=$&ta
-  meas tran dbefore find diff at=$&tb
-  meas tran dfirst find diff at=22.5e-9
-  meas tran dlast find diff at=177.5e-9
-  let vflip = (dafter + dbefore)/2
-  let gain = (dlast - dfirst)/(0.01*31/32)
-  let doff = $finestart + 0.01*0.5/32 + (vflip - dfirst)/gain
-  let dlow = doff - 0.001/gain
-  let dhigh = 0.002/gain
-  set fine = $&jf
-  set flip = $&vflip
-
-  * decision at 1 mV
-  alterparam dstart = $&dlow
-  alterparam dend = $&dlow
-  alterparam nstrobe = 1
-  alterparam dstep = $&dhigh
-  reset
-  tran 0.2n 45n
-  meas tran vsupply find v(vdd) at=1n
-  let vh = vsupply/2
-  meas tran before find v(out) at=27.4n
-  meas tran tstrobe when v(ckb)=vh fall=1 td=27n
-  meas tran tdecide when v(out)=vh rise=1 td=27n
-  meas tran iavg avg i(VCMP) from=22.5n to=42.5n
-  let decision = (tdecide - tstrobe)*1e9
-  let current = -iavg*1e6
-  let offsetmv = $flip*1e3
-
-  if $coarse < 1 or $fine < 1 or $fine > 31 or before > vh
-    echo "offset search failed at $level V common mode"
+  if $coarse < 1 or $coarse > 23
+    echo "offset beyond the coarse ramp at $level V common mode"
   else
-    if pass = 1
-      echo "offset_mv = $&offsetmv"
-      echo "decision_ns = $&decision"
-      echo "supply_ua = $&current"
+
+    * fine ramp
+    alterparam dstart = $&fs
+    alterparam dend = $&fe
+    alterparam nstrobe = 32
+    alterparam dstep = 0.3
+    reset
+    tran 0.2n 190n
+    meas tran vsupply find v(vdd) at=1n
+    let vh = vsupply/2
+    meas tran tfine when v(out)=vh rise=1 td=24n
+    let diff = v(inp) - v(inn)
+    let jf = floor((tfine - 27.5e-9)/5e-9)
+    let ta = 27.5e-9 + 5e-9*jf
+    let tb = ta - 5e-9
+    meas tran dafter find diff at=$&ta
+    meas tran dbefore find diff at=$&tb
+    meas tran dfirst find diff at=27.5e-9
+    meas tran dlast find diff at=182.5e-9
+    let vflip = (dafter + dbefore)/2
+    let gain = (dlast - dfirst)/(0.01*31/32)
+    let doff = $finestart + 0.01*0.5/32 + (vflip - dfirst)/gain
+    let dlow = doff - 0.001/gain
+    let dhigh = 0.002/gain
+    set fine = $&jf
+    set flip = $&vflip
+    if $fine < 1 or $fine > 31
+      echo "offset beyond the fine ramp at $level V common mode"
     else
-      echo "offset_low_mv = $&offsetmv"
-      echo "decision_low_ns = $&decision"
-      echo "supply_low_ua = $&current"
+
+      * decision at 1 mV
+      alterparam dstart = $&dlow
+      alterparam dend = $&dlow
+      alterparam nstrobe = 1
+      alterparam dstep = $&dhigh
+      reset
+      tran 0.2n 50n
+      meas tran vsupply find v(vdd) at=1n
+      let vh = vsupply/2
+      meas tran before find v(out) at=32.4n
+      meas tran tstrobe when v(ckb)=vh fall=1 td=32n
+      meas tran tdecide when v(out)=vh rise=1 td=32n
+      meas tran iavg avg i(VCMP) from=27.5n to=47.5n
+      let decision = (tdecide - tstrobe)*1e9
+      let current = -iavg*1e6
+      let offsetmv = $flip*1e3
+
+      if before > vh
+        echo "decision run did not start low at $level V common mode"
+      else
+        if pass = 1
+          echo "offset_mv = $&offsetmv"
+          echo "decision_ns = $&decision"
+          echo "supply_ua = $&current"
+        else
+          echo "offset_low_mv = $&offsetmv"
+          echo "decision_low_ns = $&decision"
+          echo "supply_low_ua = $&current"
+        end
+      end
     end
   end
 end

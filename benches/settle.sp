@@ -30,6 +30,7 @@ VTRK1 trk1p 0 pwl(0 0 20.7n 0 20.75n {vdd} 35.7n {vdd} 35.75n 0)
 VPRE1 pre1p 0 pwl(0 {vdd} 25.7n {vdd} 25.75n 0)
 VTOP1 top1p 0 pwl(0 0 23.2n 0 23.25n {vdd} 33.2n {vdd} 33.25n 0)
 VCNV1 conv1p 0 pwl(0 0 35.7n 0 35.75n {vdd})
+VDN1 dn1p 0 pwl(0 0 37.2n 0 37.25n {vdd})
 XBPH php phase vdd 0 bench_buffer
 XBT0 trk0p trk0 vdd 0 bench_buffer
 XBP0 pre0p pre0 vdd 0 bench_buffer
@@ -39,45 +40,47 @@ XBT1 trk1p trk1 vdd 0 bench_buffer
 XBP1 pre1p pre1 vdd 0 bench_buffer
 XBO1 top1p top1 vdd 0 bench_buffer
 XBC1 conv1p conv1 vdd 0 bench_buffer
+XBD1 dn1p dnn13 vdd 0 bench_buffer
 
 XCLK ck phase ckb g vdd 0 nesta_clkgen
 XBIAS 0 0 0 vdd vdd ib4 ib3 ib2 ib1 ib0 vdd 0 nesta_bias
 XSAMP g tp4 tp3 tp2 tp1 tp0 tn4 tn3 tn2 tn1 tn0 0 0 0 top1 top0 vdd vdd vdd pre1 pre0
 + 0 0 0 trk1 trk0 rel4 rel3 rel2 rel1 rel0 vdd 0 nesta_sampler
 XCH0 inp inn tp0 tn0 vrefp trk0 rel0 conv0 0 0 0 0 0 0 0 0 ckb ib0 cmp0 vdd 0 nesta_channel
-XCH1 inp inn tp1 tn1 vrefp trk1 rel1 conv1 0 0 0 0 0 0 0 0 ckb ib1 cmp1 vdd 0 nesta_channel
+XCH1 inp inn tp1 tn1 vrefp trk1 rel1 conv1 0 0 0 0 dnn13 0 0 0 ckb ib1 cmp1 vdd 0 nesta_channel
 CL0 cmp0 0 3f
 CL1 cmp1 0 3f
 
 .save v(vrefs) v(tp1) v(tn1) v(g) v(xsamp.xs1.st) v(srcp) v(srcn)
-.tran 0.1n 37.6n 0 0.1n
+.tran 0.1n 39.2n 0 0.1n
 
 .control
 run
 let dtop = v(tn1) - v(tp1)
-meas tran step_top find dtop at=37.5n
+meas tran step_top find dtop at=37n
 meas tran step_min_p min v(tp1) from=30.5n to=35.7n
 meas tran step_min_n min v(tn1) from=30.5n to=35.7n
-meas tran st_max max v(xsamp.xs1.st) from=30.9n to=33.2n
+meas tran st_fall when v(xsamp.xs1.st)=0.5 fall=1 from=30n
+let after_release = st_fall + 0.3e-9
+meas tran st_max max v(xsamp.xs1.st) from=$&after_release to=33.2n
 alterparam vstart=0.5
 reset
 run
 let dtop = v(tn1) - v(tp1)
-meas tran ref_top find dtop at=37.5n
+meas tran ref_top find dtop at=37n
+meas tran dac_top find dtop at=39n
 meas tran ref_cm find v(tp1) at=33n
 meas tran ref_cmn find v(tn1) at=33n
 meas tran ref_vref find v(vrefs) at=33n
 meas tran ref_min_p min v(tp1) from=30.5n to=35.7n
 meas tran ref_min_n min v(tn1) from=30.5n to=35.7n
-alterparam vstart=0.25
-alterparam vfinal=0.25
-reset
-run
-let dtop = v(tn1) - v(tp1)
-meas tran low_top find dtop at=37.5n
-let gain = (tran2.ref_top - tran3.low_top) / 0.25
-let error_lsb = abs(tran1.step_top - tran2.ref_top) / gain / 0.03125
-* top plates against k (vref - vin) with k from the differential gain, at vin 0.85 and 0.35 V
+
+* the 8-unit capacitor of the N array, stepped after the read, scales one LSB on the top plates
+let lsb_top = (tran2.ref_top - tran2.dac_top) / 8
+let gain = lsb_top * 32 / tran2.ref_vref
+let error_lsb = abs(tran1.step_top - tran2.ref_top) / lsb_top
+
+* top plates against k (vref - vin), at vin 0.85 and 0.35 V
 let pedestal_p = gain * (tran2.ref_vref - 0.85) - tran2.ref_cm
 let pedestal_n = gain * (tran2.ref_vref - 0.35) - tran2.ref_cmn
 let pedestal_mv = abs(pedestal_p + pedestal_n) / 2 * 1000
@@ -86,7 +89,6 @@ let low2 = (tran2.ref_min_p + tran2.ref_min_n - abs(tran2.ref_min_p - tran2.ref_
 let top_min_v = (low1 + low2 - abs(low1 - low2)) / 2
 let st_reclose_v = tran1.st_max
 let top_gain = gain
-print error_lsb pedestal_mv top_min_v st_reclose_v top_gain
-rusage totiter traniter tranpoints trantime
+print error_lsb pedestal_mv top_min_v st_reclose_v top_gain lsb_top
 .endc
 .end

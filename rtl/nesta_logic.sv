@@ -18,7 +18,7 @@ module nesta_logic (
   logic            valid, run, slot_next;
   logic            cks, ckm;
   logic            bit0;
-  logic [4:0]      start, slot_token, mid_token, done;
+  logic [4:0]      start, alive, slot_token, mid_token, done;
   logic [4:0]      next_slot, second_slot, second_mid;
   logic [4:0][3:1] decision;
 
@@ -42,15 +42,16 @@ module nesta_logic (
   nesta_cgate mid_gate  (.CK(CK), .EN(run & ~slot_next), .GCK(ckm));
 
   nesta_ring ring (
-    .RST_N(RST_N), .EN(EN), .SLOT_TOKEN(slot_token), .MID_TOKEN(mid_token),
-    .ENL(ENL), .VALID(valid), .START(start), .NEXT_SLOT(next_slot),
+    .CKM(ckm), .RST_N(RST_N), .EN(EN), .SLOT_TOKEN(slot_token),
+    .MID_TOKEN(mid_token), .ENL(ENL), .VALID(valid), .START(start),
+    .ALIVE(alive), .NEXT_SLOT(next_slot),
     .SECOND_SLOT(second_slot), .SECOND_MID(second_mid)
   );
 
   for (genvar c = 0; c < 5; c++) begin : channel
     nesta_seq seq (
       .CK(CK), .CKS(cks), .CKM(ckm), .RST_N(RST_N), .START(start[c]),
-      .NEXT_SLOT(next_slot[c]), .SECOND_SLOT(second_slot[c]),
+      .ALIVE(alive[c]), .NEXT_SLOT(next_slot[c]), .SECOND_SLOT(second_slot[c]),
       .SECOND_MID(second_mid[c]), .BIT0(bit0), .CMP(CMP[c]),
       .TRK(TRK[c]), .TOP(TOP[c]), .PRE(PRE[c]), .CONV(CONV[c]),
       .DNP(DNP[c]), .DNN(DNN[c]), .SLOT_TOKEN(slot_token[c]),

@@ -4,6 +4,7 @@ module nesta_seq (
   input  logic       CKM,
   input  logic       RST_N,
   input  logic       START,
+  input  logic       ALIVE,
   input  logic       NEXT_SLOT,
   input  logic       SECOND_SLOT,
   input  logic       SECOND_MID,
@@ -26,41 +27,33 @@ module nesta_seq (
   // s+1 to s+3 and SECOND_MID from s+1.5 to s+2.5. Every output below is a
   // gate whose inputs change on different edges, or whose other inputs hold
   // it steady while two of them change.
-  logic alive;
   logic held3, held2, held1, held0;
 
-  // slot edges
   always_ff @(posedge CKS or negedge RST_N)
-    if (!RST_N) begin
-      SLOT_TOKEN <= 1'b0;
-      alive      <= 1'b0;
-    end else begin
-      SLOT_TOKEN <= START;
-      alive      <= alive | (SLOT_TOKEN & MID_TOKEN);
-    end
-
-  // mid-slot edges
-  always_ff @(posedge CKM or negedge RST_N)
     if (!RST_N)
-      MID_TOKEN <= 1'b0;
+      SLOT_TOKEN <= 1'b0;
     else
-      MID_TOKEN <= SLOT_TOKEN & ~MID_TOKEN;
+      SLOT_TOKEN <= START | (SLOT_TOKEN & MID_TOKEN);
+
+  // CKM is never high at a slot edge and the latch input changes only at
+  // slot edges, so the latch acts as a register on the mid-slot edges
+  nesta_latch mid_latch (.GATE(CKM), .RST_N(RST_N), .D(SLOT_TOKEN & ~NEXT_SLOT), .Q(MID_TOKEN));
 
   // top-plate switch, opened by the falling edge after each slot edge
   always_latch
     if (!CKS) TOP = SLOT_TOKEN & ~NEXT_SLOT;
 
   assign TRK  = SLOT_TOKEN & (MID_TOKEN | ~NEXT_SLOT);
-  assign PRE  = ~MID_TOKEN & (~alive | (SLOT_TOKEN & ~NEXT_SLOT));
-  assign CONV = alive & ~MID_TOKEN & (NEXT_SLOT | SECOND_SLOT);
+  assign PRE  = ~MID_TOKEN & (~ALIVE | (SLOT_TOKEN & ~NEXT_SLOT));
+  assign CONV = ALIVE & ~MID_TOKEN & (NEXT_SLOT | SECOND_SLOT);
 
   // Neighbour tokens seen before the first sample of a channel belong to the
-  // start of the rotation, so alive masks them.
-  assign held3 = alive & SECOND_SLOT;
+  // start of the rotation, so ALIVE masks them.
+  assign held3 = ALIVE & SECOND_SLOT;
   assign held2 = held3 & (SECOND_MID | ~NEXT_SLOT);
   assign held1 = held3 & ~NEXT_SLOT;
   assign held0 = held1 & ~SECOND_MID;
-  assign DONE    = held1;
+  assign DONE  = held1;
 
   // Each decision latch follows CMP while its bit is undecided and closes on
   // the capturing edge, so it is settled before its DN gate opens.

@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval skew {
     variable channels {0 1 2 3 4}
-    variable read_delay 7e-9
-    variable conv_delay 5e-9
+    variable read_delay 4e-9
+    variable low_window 4e-9
     variable runs {up down flat}
 }
 
@@ -13,7 +13,7 @@ namespace eval skew {
 proc skew::edges {table vdd} {
     variable channels
     variable read_delay
-    variable conv_delay
+    variable low_window
     set half [expr {$vdd / 2.0}]
     set times [measure::column $table time]
     set g [measure::column $table g]
@@ -34,10 +34,10 @@ proc skew::edges {table vdd} {
         set released {}
         foreach channel $channels {
             set rel [measure::column $table rel$channel]
-            set before [measure::value_at $times $rel [expr {$edge - 0.05e-9}]]
-            set after [measure::value_at $times $rel [expr {$edge + 0.5e-9}]]
-            if {$after > $half} {
-                lappend released [list $channel $before]
+            foreach rise [measure::crossings $times $rel $half rise] {
+                if {$rise > $edge - 1e-9 && $rise < $edge + 0.5e-9} {
+                    lappend released [list $channel [measure::value_at $times $rel [expr {$edge - 0.05e-9}]]]
+                }
             }
         }
         if {[llength $released] == 0} continue
@@ -75,10 +75,10 @@ proc skew::edges {table vdd} {
         set tp [measure::column $table tp$channel]
         set tn [measure::column $table tn$channel]
         foreach time $times st_value $st p $tp n $tn {
-            if {$time > $edge + 0.3e-9 && $time < $edge + 2.5e-9} {
+            if {$time > $st_fall + 0.3e-9 && $time < $edge + 2.5e-9} {
                 set st_high [expr {max($st_high, $st_value)}]
             }
-            if {$time >= $edge && $time <= $edge + $conv_delay} {
+            if {$time >= $edge && $time <= $edge + $low_window} {
                 set top_low [expr {min($top_low, $p, $n)}]
             }
         }

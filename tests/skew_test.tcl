@@ -48,7 +48,7 @@ proc skew_table {direction delays {offsets {0 0 0 0 0}} {gains {0.77 0.77 0.77 0
             }
             set tp 0.0
             set tn 0.0
-            if {$t >= $edge + 5e-9} {
+            if {$t >= $edge + 3e-9} {
                 if {$direction == 0} {
                     set sampled 0.25
                 } else {

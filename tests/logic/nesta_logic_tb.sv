@@ -178,6 +178,13 @@ module nesta_logic_tb;
       if (active) fork follow(c, case_id); join_none
   end
 
+  // a channel rests with PRE high until its first track
+  bit [4:0] tracked;
+  for (genvar c = 0; c < 5; c++) begin : first_track
+    always @(posedge TRK[c])
+      if (active) tracked[c] = 1'b1;
+  end
+
   // disabled channels and idle converter
   always @(posedge CK)
     if (active && RST_N) begin : idle_check
@@ -188,6 +195,11 @@ module nesta_logic_tb;
           check(!TRK[c] && !TOP[c] && !CONV[c] && PRE[c] && dnp_flat[4*c+:4] == '0 && dnn_flat[4*c+:4] == '0,
                 $sformatf("channel %0d not idle", c));
         end
+      if ($countones(latched) >= 4)
+        for (int c = 0; c < 5; c++)
+          if (latched[c] && !tracked[c])
+            check(!TRK[c] && !TOP[c] && !CONV[c] && PRE[c] && dnp_flat[4*c+:4] == '0 && dnn_flat[4*c+:4] == '0,
+                  $sformatf("channel %0d not at rest before its first track", c));
       if ($countones(latched) < 4)
         check(!PHASE && !DVALID && DOUT == '0, "converter not idle");
       check(ENL == latched, "ENL differs from the latched enables");
@@ -207,6 +219,7 @@ module nesta_logic_tb;
     for (int c = 0; c < 5; c++)
       if (enables[c]) order.push_back(c);
     order_index = 0;
+    tracked = '0;
     expected_code.delete();
     expected_time.delete();
     samples = 0;

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second set of cases was worked through
+later against the plan and the specification. Each finding below was checked against the design as
+built. The last column names the bench and the figure that covers the finding; the figures are
+printed by ``signoff sim signoff/nesta.toml BENCH`` and judged in ``signoff/nesta.toml``, where the
+project's own rows carry the bounds that the review gave.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Coverage
+   * - 1
+     - S_B stayed closed for 5 ns after the sampling edge, so the isolated top plate followed the
+       input below ground and the off top-plate switches conducted.
+     - high
+     - The REL latch in ``nesta_sampler`` releases S_B at the sampling edge. REL also enables the
+       reference drivers in ``nesta_dacsw``, so the bottom plates go to VREFP at once instead of
+       floating until CONV.
+     - settle ``top_min_v`` and skew ``top_min_v`` (rows ``settle_top_floor``, ``skew_top_floor``)
+   * - 2
+     - TOP changed on the same clock edge as G, so a channel could sample on its own flip-flop edge.
+     - high
+     - TOP is launched at CK falling, 2.5 ns from any G edge.
+     - skew ``st_delay_min_ps`` (row ``st_after_g``)
+   * - 3
+     - The PMOS preamplifier lost its gain at the first decision at ss_cold.
+     - medium
+     - Switched triode tail, input pair sized at ss_cold for 0 to 0.45 V.
+     - offset ``offset_mv`` (row ``offset_sigma``) with ``offset_low_mv`` beside it, every corner
+   * - 4
+     - The VSG star floated below ground after each release and the off S_T of converting channels
+       leaked.
+     - medium
+     - G is a one-shot low pulse, so S_G recloses within about 0.9 ns. Half-size dummies on the star
+       take back most of the S_G charge.
+     - skew ``star_min_v`` and ``reclose_margin_min_ps`` (rows ``star_floor``, ``sg_recloses_after_st``)
+   * - 5
+     - The logic power budget was below the clock energy of its flip-flops.
+     - high
+     - At most 30 flip-flops on the 200 MHz clock, the rest on slot-rate clocks. The power bench
+       simulates the synthesised logic as sg13g2_stdcell transistors fed from VDD-powered drivers.
+     - power ``logic_mw`` beside ``total_mw`` (row ``power``)
+   * - 6
+     - Whole-converter runs were too short for 128 words and their CPU time was underestimated.
+     - medium
+     - Runs of 1.36 us from power-up, a maximum step of 0.1 ns, ``minutes = 45`` on the long benches.
+     - README, CPU time of the ramp and power benches and of CI
+   * - 7
+     - The comparator bias followed the EN pins instead of the latched enables.
+     - medium
+     - ``nesta_bias`` takes ENL from the logic.
+     - logic bench ``failures`` (EN changed while running)
+   * - 8
+     - Rows with samples and no corners would have run at tt only.
+     - high
+     - The locked rows list all three corners.
+     - signoff's own table
+   * - 9
+     - With the one-shot G, S_T closed again when G rose after the sampling edge.
+     - high
+     - REL enters the S_T gate (G and TOP and not REL) and the S_B drive.
+     - settle and skew ``st_reclose_v`` (rows ``st_stays_open``, ``settle_st_stays_open``)
+   * - 10
+     - Channel offset read through the skew ramp looked like skew.
+     - high (bench)
+     - Each channel is read on a rising, a falling and a flat input, so offset and top-plate gain
+       cancel.
+     - ``tests/skew_test.tcl`` (an offset added to one channel leaves ``spread_ps`` unchanged)
+   * - 11
+     - The S_B gate node exceeded the device rating across a plain pull-down.
+     - medium
+     - The pull-down is a three-device cascode stack with its top gate on the bootstrap capacitor.
+     - rampdrv ``headroom_v`` (row ``rampdrv_headroom``)
+   * - 12
+     - The sampling pedestal left the top plates at or below ground.
+     - medium
+     - Input common mode 0.6 V, half-size dummies on the star and on each top plate.
+     - settle and skew ``pedestal_mv`` and ``top_min_v``
+   * - 13
+     - PHASE launched at CK rising raced the G pulse it selects.
+     - high
+     - PHASE is launched at CK falling.
+     - skew ``g_pulses_max`` and ``rel_early_v`` (rows ``one_g_pulse``, ``rel_clear_before_edge``)
+   * - 14
+     - REL had no defined state after reset.
+     - medium
+     - The REL latch is held clear while TRK is low, clearing dominant.
+     - ramp ``max_abs_error_lsb``, from power-up with the first word counted
+   * - 15
+     - PRE cleared on a clock edge that contradicted the rule for the logic.
+     - medium
+     - PRE sets at -10 ns and clears at -5 ns, both at CK rising.
+     - skew ``stp_lead_min_ns`` (row ``stp_lead``)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Coverage
+   * - 16
+     - The model and the transistor run would not share a mismatch sample, so the model could show no
+       interleaving offset and the agreement row would compare unrelated samples.
+     - high
+     - Not built. The model must take its parameters from the ``nesta_core`` netlist at the run's
+       seed, in the same expansion order as the transistor run.
+     - open: ``signoff/pending`` key ``model``
+   * - 17
+     - The skew and settling rows could pass without the input bus and the sampler-to-array wires that
+       set them.
+     - high
+     - The core carries an estimated 200 um input bus (4 ohm and 6 fF a segment) and top-plate
+       routes, so the bus delay shows in the schematic figure. The drawn cell and its extraction are
+       not built.
+     - skew ``instant0_ps`` to ``instant4_ps``; open: ``signoff/pending`` key ``layout``
+   * - 18
+     - An over-range input within the pins' range (1.3 V and 0 V at ff_hot) overstressed the S_B
+       boot node and the comparator input pair, while every code stayed correct.
+     - medium
+     - The ramp-driver bench includes that input. Gate-source and drain-source voltages of the
+       boot-node cascode stay near VDD. The drain junction of the cascode on the boot node still sees
+       Vin + VDD, and the comparator's input pair still sees about 1.5 V.
+     - rampdrv ``headroom_v``; open: ``signoff/pending``
+   * - 19
+     - DVALID read as a level would give each word twice to a user clocked by CK.
+     - medium
+     - DVALID is high for the first CK period of each word only, and DOUT holds for two periods.
+     - logic bench ``failures``

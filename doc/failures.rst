@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix.
+
+Sampler REL latch stuck set
+---------------------------
+The REL latch in ``nesta_sampler`` came out of reset set, so S_T never closed. An internal node was
+named ``rel`` beside the port ``REL``, and SPICE names are not case-sensitive, so the latch output
+and the buffered port were one node. The internal nodes are now ``latq`` and ``latqb``.
+
+Top plates 0.2 V below ground after release
+-------------------------------------------
+With the bottom plates floating from the release of S_B until CONV, the S_B charge injection moved
+them down by about 0.3 V, and the isolated top plates followed to -0.23 V, where the off top-plate
+switches conduct. Because the top plate floats too, the bottom node is only the array in series with
+the top-plate parasitic (about 38 fF a side). REL now also enables the reference drivers in
+``nesta_dacsw``, so the bottom plates go to VREFP as soon as S_B opens. The S_B switches went from
+0.5 to 0.3 um a unit (the track time constant stays near 45 ps) and the enable pull-down was
+widened. The remaining transient dip is -0.031 V at tt, against the -0.02 V budget, and is listed
+in ``signoff/pending``.
+
+Sampling pedestal of 89 mV
+--------------------------
+S_G (15 um) and S_T (10 um) left about 89 mV of channel charge on the top plates, as the plan
+predicted. Half-size dummy switches on the star (driven by G inverted) and on each top plate (driven
+by the complement of the S_T gate) brought the pedestal to about 20 mV at tt.
+
+Whole-converter runs too slow
+-----------------------------
+A 200 ns run of the whole converter took 9 minutes at reltol 1e-4 with Gear integration, about
+135 time points a nanosecond at 30 ms each. The ramp and power decks set reltol 1e-3 and
+trapezoidal integration for themselves, which halves their time. The skew and settle decks keep the
+project's tighter tolerance because they resolve fractions of a millivolt.
+
+Logic registers started in the wrong state under co-simulation
+--------------------------------------------------------------
+Registers on gated clocks never saw an edge of RST_N in the Verilator model and started at 0, so
+PRE started low where reset holds it high. Every register now resets to 0, so the start and reset
+states agree.
+
+Logic too large for the power bench
+-----------------------------------
+The first logic had 84 flip-flops and 4,820 transistors, and 100 ns of it alone took 17.5 minutes.
+The sequencing registers of the five channels were replaced by shared slot and mid-slot tokens and
+one latched decision bit per DN pair: 14 flip-flops and 2,152 transistors.
+
+Ramp driver: slow release and bottom-plate dip
+----------------------------------------------
+The boot node took 0.43 ns to fall after REL at tt. A pull-down driven by REL directly was added in
+parallel with the one driven by the enable logic, and the stack was widened to 3 um (0.28 ns). The
+bottom plate of the bootstrap capacitor dipped 0.29 V below the input at turn-on, because the boot
+node drew its charge from the floating capacitor. The recharge PMOS was widened from 0.3 to 0.6 um
+(0.18 V dip, still listed).
