@@ -130,7 +130,7 @@ test: test-scripts test-logic
 # the main job: a 128-word ramp through the whole converter at the typical corner, and its words
 convert: all
 	signoff sim signoff/nesta.toml ramp --corner tt --at spare=0 --out build/convert
-	tclsh scripts/words.tcl build/convert/spec/ramp/tt_spare_0/ramp.txt
+	tclsh scripts/words.tcl build/convert/spec/ramp/tt_spare_*/ramp.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -100,7 +100,9 @@ foreach level 0.4 0
     alterparam nstrobe = 32
     alterparam dstep = 0.3
     reset
-    tran 0.2n 190n
+    * strobes near the flip leave the latch close to metastable, where a 0.2 ns step
+    * limit stalled the error control
+    tran 0.1n 190n
     meas tran vsupply find v(vdd) at=1n
     let vh = vsupply/2
     meas tran tfine when v(out)=vh rise=1 td=24n

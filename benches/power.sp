@@ -5,10 +5,12 @@ nesta power: whole converter at 100 MS/s with the logic as sg13g2_stdcell transi
 .include $ROOT/benches/lib/drivers.spice
 .include sg13g2_stdcell.spice
 
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vdd}
-VDDIO vddio 0 {vdd}
-VREF vrefs 0 {vref}
+* from power-up: supplies ramp in 4 ns and the run starts from all nodes at zero, because the
+* operating point of the whole converter does not converge at ss_cold
+VDD vdd 0 pwl(0 0 4n {vdd})
+VDDL vddl 0 pwl(0 0 4n {vdd})
+VDDIO vddio 0 pwl(0 0 4n {vdd})
+VREF vrefs 0 pwl(0 0 4n {vref})
 RREF vrefs vrefp 50
 
 * clock from 50 ohm through a VDD-powered pad buffer; its charge is counted apart
@@ -61,7 +63,7 @@ CDVALID dvalid 0 5f
 .save i(VDD) i(VDDL) i(VDDIO) i(VREF) v(dvalid)
 
 * two whole rotations of four channels once every channel converts
-.tran 0.1n 160n 0 0.1n
+.tran 0.1n 160n 0 0.1n uic
 .meas tran core_a avg i(VDD) from=80n to=160n
 .meas tran logic_a avg i(VDDL) from=80n to=160n
 .meas tran drivers_a avg i(VDDIO) from=80n to=160n

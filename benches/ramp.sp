@@ -10,8 +10,10 @@ nesta ramp: 128 conversions of a full-scale differential ramp, whole converter f
 .param vlow={-0.5+lsb/8}
 .param tramp={tfirst+1280n}
 
-VDD vdd 0 {vdd}
-VREF vrefs 0 {vref}
+* from power-up: supplies ramp in 4 ns and the run starts from all nodes at zero, because the
+* operating point of the whole converter does not converge at ss_cold
+VDD vdd 0 pwl(0 0 4n {vdd})
+VREF vrefs 0 pwl(0 0 4n {vref})
 RREF vrefs vrefp 50
 
 * clock, 50 ohm, 50 ps edges; rising edges at 0.5 + 5k ns
@@ -71,7 +73,7 @@ CDVALID dvalid 0 5f
 
 .save v(xcore.g) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(srcp) v(srcn)
 + v(rel4) v(rel3) v(rel2) v(rel1) v(rel0)
-.tran 0.1n {tramp+25n} 0 0.1n
+.tran 0.1n {tramp+25n} 0 0.1n uic
 
 .control
 set wr_singlescale

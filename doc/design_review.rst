@@ -54,7 +54,8 @@ First review of the plan
      - Whole-converter runs were too short for 128 words and their CPU time was underestimated.
      - medium
      - Runs of 1.36 us from power-up, a maximum step of 0.1 ns, ``minutes = 45`` on the long benches.
-     - README, CPU time of the ramp and power benches and of CI
+     - ramp ``words`` (128 words from power-up in 1.36 us), with the CPU time of each long bench
+       and of CI in the README
    * - 7
      - The comparator bias followed the EN pins instead of the latched enables.
      - medium
@@ -64,7 +65,8 @@ First review of the plan
      - Rows with samples and no corners would have run at tt only.
      - high
      - The locked rows list all three corners.
-     - signoff's own table
+     - skew ``spread_ps`` (8 samples) and offset ``offset_mv`` (30 samples), each at tt, ss_cold and
+       ff_hot in signoff's table
    * - 9
      - With the one-shot G, S_T closed again when G rose after the sampling edge.
      - high
@@ -75,7 +77,8 @@ First review of the plan
      - high (bench)
      - Each channel is read on a rising, a falling and a flat input, so offset and top-plate gain
        cancel.
-     - ``tests/skew_test.tcl`` (an offset added to one channel leaves ``spread_ps`` unchanged)
+     - skew ``spread_ps``, whose script is tested in ``tests/skew_test.tcl`` (an offset added to one
+       channel leaves it unchanged)
    * - 11
      - The S_B gate node exceeded the device rating across a plain pull-down.
      - medium
@@ -120,7 +123,8 @@ Second review of the plan
      - high
      - Not built. The model must take its parameters from the ``nesta_core`` netlist at the run's
        seed, in the same expansion order as the transistor run.
-     - open: ``signoff/pending`` key ``model``
+     - model ``sndr_db`` and agree ``sndr_delta_db``, not built; open in ``signoff/pending`` (key
+       ``model``)
    * - 17
      - The skew and settling rows could pass without the input bus and the sampler-to-array wires that
        set them.

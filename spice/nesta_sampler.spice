@@ -62,8 +62,8 @@ XMGN VSGN G VSS VSS sg13_lv_nmos w=15u l=0.13u ng=4 ad=2.85p as=3.98p pd=16.52u 
 * half-size dummies on the star, turned on just after S_G opens
 XMIN gd G VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMIP gd G VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMCP VSGP gd VSGP VSS sg13_lv_nmos w=7.5u l=0.13u ng=2 ad=1.43p as=2.55p pd=8.26u ps=16.36u
-XMCN VSGN gd VSGN VSS sg13_lv_nmos w=7.5u l=0.13u ng=2 ad=1.43p as=2.55p pd=8.26u ps=16.36u
+XMCP VSGP gd VSGP VSS sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
+XMCN VSGN gd VSGN VSS sg13_lv_nmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u
 
 * star route to five slices
 XWSP VSGP VSS cparasitic c=12f
