@@ -5,12 +5,10 @@ nesta comparator offset, ramp search at 0.4 V and 0 V common mode
 * supplies
 VDD vdd 0 {vdd}
 VCMP vddc vdd 0
-* The reset level moves to 0.2 V once the switches are off, so that no plate crosses it.
-* It is driven stiff because a resistor on this node stalled the error control.
+* reset level, moved to 0.2 V once the switches are off so that no plate crosses it
 VCM cm 0 PWL(0 {vcm} 16n {vcm} 17n 0.2)
 
 * clock, strobes at 2.5 ns and every 5 ns after
-* The 20 fF of wire on each 50 ohm input keeps that node from stalling the error control.
 VCK cksrc 0 PULSE({vdd} 0 2.5n 50p 50p 2.45n 5n)
 RCK cksrc ck0 50
 CCK ck0 0 20f
@@ -69,7 +67,8 @@ let pass = 0
 * ramp of 0.31 mV a strobe around the coarse flip, and two strobes at 1 mV below and above
 * the offset for the decision time. Ramp strobe j falls at 27.5 + 5j ns. The 0.3 V step
 * after each ramp makes OUT rise in every run, so a flip outside the ramp shows as an
-* index out of range instead of a failed measure.
+* index out of range instead of a failed measure. A strobe near the flip leaves the latch
+* close to metastable, where a 0.2 ns step limit stalled the error control.
 foreach level 0.4 0
   let pass = pass + 1
 
@@ -80,7 +79,7 @@ foreach level 0.4 0
   alterparam nstrobe = 24
   alterparam dstep = 0.3
   reset
-  tran 0.2n 150n
+  tran 0.1n 150n
   meas tran vsupply find v(vdd) at=1n
   let vh = vsupply/2
   meas tran tcoarse when v(out)=vh rise=1 td=24n
@@ -100,8 +99,6 @@ foreach level 0.4 0
     alterparam nstrobe = 32
     alterparam dstep = 0.3
     reset
-    * strobes near the flip leave the latch close to metastable, where a 0.2 ns step
-    * limit stalled the error control
     tran 0.1n 190n
     meas tran vsupply find v(vdd) at=1n
     let vh = vsupply/2
@@ -131,7 +128,7 @@ foreach level 0.4 0
       alterparam nstrobe = 1
       alterparam dstep = $&dhigh
       reset
-      tran 0.2n 50n
+      tran 0.1n 50n
       meas tran vsupply find v(vdd) at=1n
       let vh = vsupply/2
       meas tran before find v(out) at=32.4n

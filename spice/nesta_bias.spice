@@ -1,8 +1,7 @@
 .subckt nesta_bias ENL4 ENL3 ENL2 ENL1 ENL0 IBIAS4 IBIAS3 IBIAS2 IBIAS1 IBIAS0 VDD VSS
 
 * reference
-XR1 VDD REF VSS rppd w=0.5u l=160u $ about 83 kohm, 10 uA at tt
-XMREF BIAS VDD REF VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ replica of the enable switches
+XR1 VDD BIAS VSS rppd w=0.5u l=160u $ about 83 kohm, 10 uA at tt
 XMDIODE BIAS BIAS VSS VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ long for mirror accuracy
 
 * switched outputs, half the reference current each

@@ -5,19 +5,19 @@ XMCVN convb CONV VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 XMCVP convb CONV VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * preamplifier tail
-* IBIAS is mirrored 1:6 into the tail in series with the CONV switch, so the bias and
+* IBIAS is mirrored 1:5 into the tail in series with the CONV switch, so the bias and
 * not the input common mode sets the current. The pair source then follows a top plate
 * that falls below ground instead of staying near VDD.
 XMBS bsrc convb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ replica of the tail switch
 XMBD IBIAS IBIAS bsrc VDD sg13_lv_pmos w=0.5u l=0.26u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one mirror unit
 XMTS tsrc convb VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ triode switch, wide for a small drop
-XMTC tail IBIAS tsrc VDD sg13_lv_pmos w=3u l=0.26u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ six units, about 30 uA at tt
+XMTC tail IBIAS tsrc VDD sg13_lv_pmos w=2.5u l=0.26u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ five units, about 25 uA at tt
 
 * preamplifier
 XMIP dn INP tail tail sg13_lv_pmos w=8u l=0.25u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 2 um2 sets most of the offset
 XMIN dp INN tail tail sg13_lv_pmos w=8u l=0.25u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matched to XMIP
-XRLP dn VSS VSS rppd w=0.5u l=40u $ about 20 kohm, keeps the outputs near 0.3 V for the latch pair
-XRLN dp VSS VSS rppd w=0.5u l=40u $ matched to XRLP
+XRLP dn VSS VSS rppd w=0.5u l=36u $ about 18 kohm, output under 0.3 V at ff_hot so the pair saturates at 0 V in
+XRLN dp VSS VSS rppd w=0.5u l=36u $ matched to XRLP
 
 * strongarm latch
 * It evaluates while CKB is low and CONV is high, and is held in reset otherwise.
