@@ -52,3 +52,28 @@ parallel with the one driven by the enable logic, and the stack was widened to 3
 bottom plate of the bootstrap capacitor dipped 0.29 V below the input at turn-on, because the boot
 node drew its charge from the floating capacitor. The recharge PMOS was widened from 0.3 to 0.6 um
 (0.18 V dip, still listed).
+
+Bias reference out of headroom at ss_cold
+-----------------------------------------
+A 0.5 um NMOS in series with the rppd resistor of ``nesta_bias`` dropped about 0.3 V at ss_cold and
+halved IBIAS there. It was removed; the reference now carries 10.4 uA at tt.
+
+Offset runs stopped with 'timestep too small'
+---------------------------------------------
+One to four of every 30 mismatch samples stopped where the latch resolved from near metastability at
+the fine strobes of the offset search. The bench now runs with a 0.1 ns maximum step, and its
+three 50 ohm driver inputs carry 20 fF of wire; 90 samples then completed.
+
+Latch input pair overstressed by the reset edge
+-----------------------------------------------
+With one input at -0.28 V at ff_hot, the reset edge kicked the idle preamplifier output to -0.37 V
+and put 1.66 V from gate to bulk on the latch input pair. The pair's well moved to its source node,
+which leaves 1.36 V from gate to source. This is still above VDD and is listed.
+
+Comparator weak at low common mode at ff_hot
+--------------------------------------------
+IBIAS spreads by 2.4 times from ss_cold to ff_hot, and at ff_hot the preamplifier outputs sit near
+0.28 V, so with the inputs at 0 V the input pair is in triode and the preamplifier gain falls to
+about 1.3. The offset at 0 V common mode then has a sigma of 19 mV at ff_hot, against 4.5 to 5.8 mV
+at 0.4 V. A fix needs loads with a controlled common mode or a bias that varies less over the
+corners; it is listed.

@@ -39,7 +39,7 @@ made it: `signoff sim signoff/nesta.toml BENCH --corner CORNER`, one sample unle
 | Every word against the ideal transfer (function) | 2 LSB | 0.378 LSB | 0.381 LSB | 0.376 LSB | ramp, spare 0 |
 | Each channel against its own line (ramp_linearity) | 1 LSB | 1.4e-5 LSB | 3.1e-5 LSB | 7.3e-6 LSB | ramp, spare 0 and 1 |
 | Sampling-instant spread (skew_spread) | 5 ps | 2.5 ps | 1.6 ps | 3.5 ps | skew, 2 samples |
-| Comparator offset sigma (offset_sigma) | 8 mV | see CI | 4.46 mV | 5.82 mV | offset, 30 samples |
+| Comparator offset sigma (offset_sigma) | 8 mV | 4.55 mV | 4.46 mV | 5.82 mV | offset, 30 samples |
 | Settling of a full-scale step (settling) | 0.25 LSB | 9.2e-5 LSB | 1.1e-4 LSB | 6.0e-4 LSB | settle |
 | Power at 100 MS/s, spare off (power) | 1.0 mW | 0.555 mW | | | power |
 | Logic share of the power | | 0.239 mW | | | power |
