@@ -5,56 +5,59 @@ nesta skew: sampling instants of five channels on rising, falling and flat input
 * d is the ramp direction (1, -1, or 0 for the flat run at level c)
 .param d=1 c=0
 
-VDD vdd 0 {vdd}
-VREF vrefs 0 {vref}
+* from power-up: supplies ramp in 4 ns and each run starts from all nodes at zero, because the
+* operating point does not converge for some mismatch samples at ss_cold. The first channel
+* starts tracking 30 ns after power-up; started 10 ns after it, it sampled 40 ps late at ss_cold.
+VDD vdd 0 pwl(0 0 4n {vdd})
+VREF vrefs 0 pwl(0 0 4n {vref})
 RREF vrefs vrefp 50
 
 * clock, 50 ohm, 50 ps edges; rising edges at 0.5 + 5k ns
 VCK cks 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCK cks ck 50
 
-* 0.1 V/ns through zero at each slot edge, 15.5 to 55.5 ns, reset in mid-slot
-VINP srcp 0 pwl(0 {0.6+(-0.5*d+c)/2} 10.5n {0.6+(-0.5*d+c)/2} 20.45n {0.6+(0.495*d+c)/2} 20.5n {0.6+(-0.5*d+c)/2}
-+ 30.45n {0.6+(0.495*d+c)/2} 30.5n {0.6+(-0.5*d+c)/2} 40.45n {0.6+(0.495*d+c)/2} 40.5n {0.6+(-0.5*d+c)/2}
-+ 50.45n {0.6+(0.495*d+c)/2} 50.5n {0.6+(-0.5*d+c)/2} 60.45n {0.6+(0.495*d+c)/2})
-VINN srcn 0 pwl(0 {0.6-(-0.5*d+c)/2} 10.5n {0.6-(-0.5*d+c)/2} 20.45n {0.6-(0.495*d+c)/2} 20.5n {0.6-(-0.5*d+c)/2}
-+ 30.45n {0.6-(0.495*d+c)/2} 30.5n {0.6-(-0.5*d+c)/2} 40.45n {0.6-(0.495*d+c)/2} 40.5n {0.6-(-0.5*d+c)/2}
-+ 50.45n {0.6-(0.495*d+c)/2} 50.5n {0.6-(-0.5*d+c)/2} 60.45n {0.6-(0.495*d+c)/2})
+* 0.1 V/ns through zero at each slot edge, 40.5 to 80.5 ns, reset in mid-slot
+VINP srcp 0 pwl(0 {0.6+(-0.5*d+c)/2} 35.5n {0.6+(-0.5*d+c)/2} 45.45n {0.6+(0.495*d+c)/2} 45.5n {0.6+(-0.5*d+c)/2}
++ 55.45n {0.6+(0.495*d+c)/2} 55.5n {0.6+(-0.5*d+c)/2} 65.45n {0.6+(0.495*d+c)/2} 65.5n {0.6+(-0.5*d+c)/2}
++ 75.45n {0.6+(0.495*d+c)/2} 75.5n {0.6+(-0.5*d+c)/2} 85.45n {0.6+(0.495*d+c)/2})
+VINN srcn 0 pwl(0 {0.6-(-0.5*d+c)/2} 35.5n {0.6-(-0.5*d+c)/2} 45.45n {0.6-(0.495*d+c)/2} 45.5n {0.6-(-0.5*d+c)/2}
++ 55.45n {0.6-(0.495*d+c)/2} 55.5n {0.6-(-0.5*d+c)/2} 65.45n {0.6-(0.495*d+c)/2} 65.5n {0.6-(-0.5*d+c)/2}
++ 75.45n {0.6-(0.495*d+c)/2} 75.5n {0.6-(-0.5*d+c)/2} 85.45n {0.6-(0.495*d+c)/2})
 RINP srcp inp 50
 RINN srcn inn 50
 
 * sequence of the logic, launched 0.2 ns after its clock edge, through 1 kohm
 * TRK stays high after the sample, so REL holds S_B open and the bottom plates at VREFP
 * while the top plates are read, and CONV stays low to keep the comparators quiet
-VPH php 0 pulse(0 {vdd} 3.2n 60p 60p 4.94n 10n)
+VPH php 0 pulse(0 {vdd} 28.2n 60p 60p 4.94n 10n)
 RPH php phase 1k
-VTRK0 trk0s 0 pwl(0 0 5.7n 0 5.76n {vdd})
-VPRE0 pre0s 0 pwl(0 {vdd} 10.7n {vdd} 10.76n 0)
-VTOP0 top0s 0 pwl(0 0 8.2n 0 8.26n {vdd} 18.2n {vdd} 18.26n 0)
+VTRK0 trk0s 0 pwl(0 0 30.7n 0 30.76n {vdd})
+VPRE0 pre0s 0 pwl(0 {vdd} 35.7n {vdd} 35.76n 0)
+VTOP0 top0s 0 pwl(0 0 33.2n 0 33.26n {vdd} 43.2n {vdd} 43.26n 0)
 RTRK0 trk0s trk0 1k
 RPRE0 pre0s pre0 1k
 RTOP0 top0s top0 1k
-VTRK1 trk1s 0 pwl(0 0 15.7n 0 15.76n {vdd})
-VPRE1 pre1s 0 pwl(0 {vdd} 20.7n {vdd} 20.76n 0)
-VTOP1 top1s 0 pwl(0 0 18.2n 0 18.26n {vdd} 28.2n {vdd} 28.26n 0)
+VTRK1 trk1s 0 pwl(0 0 40.7n 0 40.76n {vdd})
+VPRE1 pre1s 0 pwl(0 {vdd} 45.7n {vdd} 45.76n 0)
+VTOP1 top1s 0 pwl(0 0 43.2n 0 43.26n {vdd} 53.2n {vdd} 53.26n 0)
 RTRK1 trk1s trk1 1k
 RPRE1 pre1s pre1 1k
 RTOP1 top1s top1 1k
-VTRK2 trk2s 0 pwl(0 0 25.7n 0 25.76n {vdd})
-VPRE2 pre2s 0 pwl(0 {vdd} 30.7n {vdd} 30.76n 0)
-VTOP2 top2s 0 pwl(0 0 28.2n 0 28.26n {vdd} 38.2n {vdd} 38.26n 0)
+VTRK2 trk2s 0 pwl(0 0 50.7n 0 50.76n {vdd})
+VPRE2 pre2s 0 pwl(0 {vdd} 55.7n {vdd} 55.76n 0)
+VTOP2 top2s 0 pwl(0 0 53.2n 0 53.26n {vdd} 63.2n {vdd} 63.26n 0)
 RTRK2 trk2s trk2 1k
 RPRE2 pre2s pre2 1k
 RTOP2 top2s top2 1k
-VTRK3 trk3s 0 pwl(0 0 35.7n 0 35.76n {vdd})
-VPRE3 pre3s 0 pwl(0 {vdd} 40.7n {vdd} 40.76n 0)
-VTOP3 top3s 0 pwl(0 0 38.2n 0 38.26n {vdd} 48.2n {vdd} 48.26n 0)
+VTRK3 trk3s 0 pwl(0 0 60.7n 0 60.76n {vdd})
+VPRE3 pre3s 0 pwl(0 {vdd} 65.7n {vdd} 65.76n 0)
+VTOP3 top3s 0 pwl(0 0 63.2n 0 63.26n {vdd} 73.2n {vdd} 73.26n 0)
 RTRK3 trk3s trk3 1k
 RPRE3 pre3s pre3 1k
 RTOP3 top3s top3 1k
-VTRK4 trk4s 0 pwl(0 0 45.7n 0 45.76n {vdd})
-VPRE4 pre4s 0 pwl(0 {vdd} 50.7n {vdd} 50.76n 0)
-VTOP4 top4s 0 pwl(0 0 48.2n 0 48.26n {vdd} 58.2n {vdd} 58.26n 0)
+VTRK4 trk4s 0 pwl(0 0 70.7n 0 70.76n {vdd})
+VPRE4 pre4s 0 pwl(0 {vdd} 75.7n {vdd} 75.76n 0)
+VTOP4 top4s 0 pwl(0 0 73.2n 0 73.26n {vdd} 83.2n {vdd} 83.26n 0)
 RTRK4 trk4s trk4 1k
 RPRE4 pre4s pre4 1k
 RTOP4 top4s top4 1k
@@ -77,7 +80,7 @@ CCMP4 cmp4 0 3f
 + v(xcore.xsamp.xs2.st) v(rel2) v(pre2) v(xcore.tp2) v(xcore.tn2)
 + v(xcore.xsamp.xs3.st) v(rel3) v(pre3) v(xcore.tp3) v(xcore.tn3)
 + v(xcore.xsamp.xs4.st) v(rel4) v(pre4) v(xcore.tp4) v(xcore.tn4)
-.tran 0.1n 60n 0 0.1n
+.tran 0.1n 85n 0 0.1n uic
 
 .control
 set wr_singlescale
