@@ -77,3 +77,10 @@ IBIAS spreads by 2.4 times from ss_cold to ff_hot, and at ff_hot the preamplifie
 about 1.3. The offset at 0 V common mode then has a sigma of 19 mV at ff_hot, against 4.5 to 5.8 mV
 at 0.4 V. A fix needs loads with a controlled common mode or a bias that varies less over the
 corners; it is listed.
+
+Skew runs lost to the operating point at ss_cold
+------------------------------------------------
+Two of eight mismatch samples of the skew bench at ss_cold stopped with 'timestep too small' while
+ngspice searched for the operating point of the five channels. The bench now starts from power-up
+with all nodes at zero, as the ramp and power benches do. Started 10 ns after power-up, the first
+channel sampled 40 ps late at ss_cold, so the first track now starts 30 ns after power-up.

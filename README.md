@@ -31,22 +31,28 @@ for the first CK period of each word.
 
 ## Results
 
-Schematic figures with estimated wire loads; nothing is drawn yet. Each figure names the run that
-made it: `signoff sim signoff/nesta.toml BENCH --corner CORNER`, one sample unless a count is given.
+Schematic figures with estimated wire loads; nothing is drawn yet. The figures come from one
+`signoff run signoff/nesta.toml` in a clean clone (the bench named in each row, at each corner),
+except the skew figures, which come from `signoff sim signoff/nesta.toml skew --samples 8` after the
+skew bench was moved to a start from power-up.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Every word against the ideal transfer (function) | 2 LSB | 0.378 LSB | 0.381 LSB | 0.376 LSB | ramp, spare 0 |
-| Each channel against its own line (ramp_linearity) | 1 LSB | 1.4e-5 LSB | 3.1e-5 LSB | 7.3e-6 LSB | ramp, spare 0 and 1 |
-| Sampling-instant spread (skew_spread) | 5 ps | 2.5 ps | 1.6 ps | 3.5 ps | skew, 2 samples |
-| Comparator offset sigma (offset_sigma) | 8 mV | 4.55 mV | 4.46 mV | 5.82 mV | offset, 30 samples |
-| Settling of a full-scale step (settling) | 0.25 LSB | 9.2e-5 LSB | 1.1e-4 LSB | 6.0e-4 LSB | settle |
+| Each channel against its own line (ramp_linearity) | 1 LSB | 1.6e-5 LSB | 2.1e-5 LSB | 7.1e-6 LSB | ramp, spare 0 and 1 |
+| Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 3.56 ps | 4.22 ps | 4.00 ps | skew |
+| Comparator offset sigma (offset_sigma), 30 samples | 8 mV | 4.55 mV | 4.46 mV | 5.82 mV | offset |
+| Settling of a full-scale step (settling) | 0.25 LSB | 4.7e-4 LSB | 4.0e-4 LSB | 2.3e-4 LSB | settle |
 | Power at 100 MS/s, spare off (power) | 1.0 mW | 0.555 mW | | | power |
 | Logic share of the power | | 0.239 mW | | | power |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | Model SNDR, agreement | 27 dB, 1.5 dB | not built | | | |
 
-The full sign-off, with every corner and the mismatch samples of each row, is `signoff run
-signoff/nesta.toml`; what it does not meet yet is listed in `signoff/pending`, which CI prints.
+An ideal converter on this ramp reads 0.375 LSB against the ideal transfer, because each channel
+steps one LSB a conversion at a fixed eighth-LSB phase. What the sign-off does not meet yet is
+listed in `signoff/pending`, which CI prints; the main open rows are the top-plate floor (-0.025 V
+against -0.02 V), the ramp driver's terminal voltages with an over-range input, and everything that
+rests on the model, the layout and the flow.
 
 ## Sign-off
 
@@ -83,16 +89,16 @@ code and channel. It takes about 30 minutes of one thread.
 
 ## Run times
 
-CPU time of one ngspice thread on this machine, against the plan's budgets:
+CPU time of one ngspice thread, measured in the sign-off run above on this machine's 8 cores, against
+the plan's budgets:
 
 | Run | Measured | Budget |
 |---|---|---|
-| ramp, whole converter, 1.36 us, tt | 30 min (1,786 s of transient analysis, 54,747 time points) | 7 min |
-| power, 160 ns with the logic as transistors, tt | about 9 min | 10 min |
-| skew, one sample (three runs of 60 ns) | about 4 min | 1 min |
-| offset, one sample | under 0.5 min | 0.5 min |
-| CI, every configuration | see below | 40 min on 8 cores, aiming at 30 |
+| ramp, whole converter, 1.36 us | 1,615 to 1,724 s of transient analysis a run (27 to 29 min), 54,700 time points | 7 min |
+| power, 160 ns with the logic as transistors | about 9 min | 10 min |
+| skew, one sample (three runs of 85 ns) | about 8 min | 1 min |
+| offset, one sample | about 0.5 min | 0.5 min |
+| CI, every configuration | 3,268 s (54 min) before the skew bench grew from 60 to 85 ns a run | 40 min on 8 cores, aiming at 30 |
 
-The whole converter has 820 MOS devices against the plan's 600, and each time point costs about
-30 ms, so the ramp bench is four times over its budget. CI's own time is printed at the end of
-`.ci/run`.
+The whole converter has 820 MOS devices against the plan's 600 and each time point costs about
+30 ms, so the ramp bench is four times over its budget and sets CI's time.
