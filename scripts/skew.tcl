@@ -180,7 +180,6 @@ proc skew::figures {tables vdd} {
         set delay [expr {(([dict get $up top] - [dict get $down top]) / $gain - ([dict get $up input] - [dict get $down input])) / ($up_slope - $down_slope)}]
         lappend instants $delay
 
-        set offset [expr {[dict get $flat top] - $gain * [dict get $flat input]}]
         lappend pedestals [expr {$gain * ([dict get $flat vref] - [dict get $flat input_common]) - [dict get $flat top_common]}]
 
         foreach run $runs {
