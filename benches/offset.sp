@@ -15,7 +15,7 @@ nesta comparator offset, ramp search at the first and last decisions' common mod
 
 .param side=0
 .param vcm={cm_first+side*(cm_last-cm_first)}
-.param dstart=-0.096 dend=0.096 nstrobe=24 dstep=0.3
+.param dstart=-0.048 dend=0.048 nstrobe=12 dstep=0.3
 
 * supplies
 VDD vdd 0 {vdd}
@@ -78,7 +78,7 @@ CLD out 0 3f
 save v(inp) v(inn) v(out) v(ckb) v(vdd) i(VCMP)
 
 * Each end gets a coarse ramp of 8 mV a strobe in bottom-plate difference, a fine ramp of
-* 0.31 mV a strobe around the coarse flip, and two strobes at 1 mV below and above the
+* 0.63 mV a strobe around the coarse flip, and two strobes at 1 mV below and above the
 * offset for the decision time. Ramp strobe j falls at 27.5 + 5j ns. The 0.3 V step after
 * each ramp makes OUT rise in every run, so a flip outside the ramp shows as an index out of
 * range instead of a failed measure. A strobe near the flip leaves the latch close to
@@ -93,23 +93,23 @@ foreach side 0 1
 
   * coarse ramp
   alterparam side = $side
-  alterparam dstart = -0.096
-  alterparam dend = 0.096
-  alterparam nstrobe = 24
+  alterparam dstart = -0.048
+  alterparam dend = 0.048
+  alterparam nstrobe = 12
   alterparam dstep = 0.3
   reset
-  tran 0.1n 150n 0 0.1n
+  tran 0.1n 90n 0 0.1n
   meas tran vsupply find v(vdd) at=1n
   let vh = vsupply/2
   let tcoarse = 0
   meas tran tcoarse when v(out)=vh rise=1 td=24n
   let jc = floor((tcoarse - 27.5e-9)/5e-9)
-  let dcross = -0.096 + 0.192*jc/24
+  let dcross = -0.048 + 0.096*jc/12
   let fs = dcross - 0.005
   let fe = dcross + 0.005
   set coarse = $&jc
   set finestart = $&fs
-  if $coarse < 1 or $coarse > 23
+  if $coarse < 1 or $coarse > 11
     echo "offset search failed: flip beyond the coarse ramp at the $place decision"
     quit 1
   end
@@ -117,10 +117,10 @@ foreach side 0 1
   * fine ramp
   alterparam dstart = $&fs
   alterparam dend = $&fe
-  alterparam nstrobe = 32
+  alterparam nstrobe = 16
   alterparam dstep = 0.3
   reset
-  tran 0.1n 190n 0 0.1n
+  tran 0.1n 110n 0 0.1n
   meas tran vsupply find v(vdd) at=1n
   let vh = vsupply/2
   let tfine = 0
@@ -128,7 +128,7 @@ foreach side 0 1
   let diff = v(inp) - v(inn)
   let jf = floor((tfine - 27.5e-9)/5e-9)
   set fine = $&jf
-  if $fine < 1 or $fine > 31
+  if $fine < 1 or $fine > 15
     echo "offset search failed: flip beyond the fine ramp at the $place decision"
     quit 1
   end
@@ -137,10 +137,10 @@ foreach side 0 1
   meas tran dafter find diff at=$&ta
   meas tran dbefore find diff at=$&tb
   meas tran dfirst find diff at=27.5e-9
-  meas tran dlast find diff at=182.5e-9
+  meas tran dlast find diff at=102.5e-9
   let vflip = (dafter + dbefore)/2
-  let gain = (dlast - dfirst)/(0.01*31/32)
-  let doff = $finestart + 0.01*0.5/32 + (vflip - dfirst)/gain
+  let gain = (dlast - dfirst)/(0.01*15/16)
+  let doff = $finestart + 0.01*0.5/16 + (vflip - dfirst)/gain
   let dlow = doff - 0.001/gain
   let dhigh = 0.002/gain
   let offsetmv = vflip*1e3

@@ -68,6 +68,7 @@ CCMP4 cmp4 0 3f
 
 * against a 0.05 ns maximum step the instants moved by 0.06 ps at most; reltol stays at 1e-4,
 * because 3e-4 moved the star and top-plate minima by 1 to 2 mV
+.options klu
 .tran 0.1n 140.5n 0 0.1n uic
 
 .control

@@ -53,13 +53,18 @@ XCIN3 inn3 VSS cparasitic c=24f
 XCIP4 inp4 VSS cparasitic c=24f
 XCIN4 inn4 VSS cparasitic c=24f
 
-* VREFP decoupling, about 10 pF of MIM at the pin, then a wide tree
+* VREFP decoupling, about 10 pF of MIM at the pin, then a tree of 5 um Metal5, 60 um a channel (1 ohm, 10 fF)
 XDEC VREFP VSS cap_cmim w=82u l=82u
 XRR0 VREFP vr0 Rparasitic r=1
 XRR1 vr0 vr1 Rparasitic r=1
 XRR2 vr1 vr2 Rparasitic r=1
 XRR3 vr2 vr3 Rparasitic r=1
 XRR4 vr3 vr4 Rparasitic r=1
+XCR0 vr0 VSS cparasitic c=10f
+XCR1 vr1 VSS cparasitic c=10f
+XCR2 vr2 VSS cparasitic c=10f
+XCR3 vr3 VSS cparasitic c=10f
+XCR4 vr4 VSS cparasitic c=10f
 
 * clock route to five comparators
 XWCK CKB VSS cparasitic c=20f
