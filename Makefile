@@ -7,9 +7,9 @@ BUILD     := build/logic
 RTL       := $(wildcard rtl/*.sv)
 LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
-.PHONY: all clean test test-scripts test-logic logic-figures convert crossed sine
+.PHONY: all clean test test-scripts test-logic logic-figures convert crossed sine layout
 
-all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice
+all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice build/layout/nesta_carray.gds
 
 # verilator library for d_cosim
 # vlnggen names its output after a .v source, and with .sv sources alone it writes .so
@@ -121,6 +121,18 @@ logic-figures:
 	grep '^unknown_outputs = [0-9]*$$' $(BUILD)/figures/reset.log
 	grep '^failures = [0-9]*$$' $(BUILD)/figures/bench.log
 	grep '^checks = [0-9]*$$' $(BUILD)/figures/bench.log
+
+# drawn cells, each from its own Magic script
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/nesta_carray.gds
+
+# magic exits with 0 after an error in its script, so only a fresh GDS counts
+build/layout/nesta_carray.gds: layout/nesta_carray.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/nesta_carray.tcl < /dev/null > build/layout/nesta_carray.log 2>&1
+	test -f $@ || { cat build/layout/nesta_carray.log; exit 1; }
 
 test-scripts:
 	tclsh tests/run.tcl

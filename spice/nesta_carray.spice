@@ -69,8 +69,4 @@ XCN2_0 TOPN BN2 cap_cmim w=1.8u l=1.8u
 XCN2_1 TOPN BN2 cap_cmim w=1.8u l=1.8u
 XCN1_0 TOPN BN1 cap_cmim w=1.8u l=1.8u
 XCN0_0 TOPN BN0 cap_cmim w=1.8u l=1.8u
-
-* routing inside the array, about 5% of the array
-XWP TOPP VSS cparasitic c=8f
-XWN TOPN VSS cparasitic c=8f
 .ends
