@@ -172,3 +172,11 @@ pulled an off preamplifier output to -0.36 V; a 4 kohm delay on their clock, out
 holds on the latch nodes and the clocked switch in its own well gave -0.079 V, and a narrower
 SR-latch PMOS -0.063 V. CKB and CONV themselves reach 1.356 and 1.349 V from their drivers, so the
 row cannot reach zero inside the comparator. It stays open.
+
+Largest weight on the edge of the drawn array
+---------------------------------------------
+The first arrangement of ``nesta_carray`` put most units of the 16-unit weight on the outer columns.
+The dummy ring's top plates are on VSS, so an edge unit has less coupling to neighbouring top-plate
+metal than an inner one, and the extracted 16-unit weight read 0.085 LSB low (``carray`` bench at
+tt, no mismatch). Each weight now has about its share of the edge positions, and the worst weight
+error is 0.021 LSB at tt without mismatch and 0.043 LSB over 8 samples at ff_hot.
