@@ -7,9 +7,9 @@ BUILD     := build/logic
 RTL       := $(wildcard rtl/*.sv)
 LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
-.PHONY: all clean test test-scripts test-logic logic-figures convert crossed sine
+.PHONY: all clean test test-scripts test-logic logic-figures convert crossed sine layout
 
-all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice
+all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice build/layout/nesta_sampler.gds
 
 # verilator library for d_cosim
 # vlnggen names its output after a .v source, and with .sv sources alone it writes .so
@@ -20,6 +20,17 @@ $(BUILD)/nesta_cosim.so: $(RTL)
 		--x-assign 0 --x-initial 0 $(abspath $(RTL)) > vlnggen.log 2>&1
 	test -f $(BUILD)/verilator/.so || { cat $(BUILD)/verilator/vlnggen.log; exit 1; }
 	mv $(BUILD)/verilator/.so $@
+
+# drawn cells
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/nesta_sampler.gds
+
+build/layout/nesta_sampler.gds: layout/nesta_sampler.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/nesta_sampler.tcl > build/layout/nesta_sampler.log 2>&1 \
+		|| { cat build/layout/nesta_sampler.log; exit 1; }
+	test -f $@
 
 # blackboxes in the pin order of the kit's spice, supplies left out
 $(BUILD)/stdcell_pins.v: $(CELLS)

@@ -1,6 +1,6 @@
 .subckt nesta_sampler_slice ST STB PRE TOPP TOPN VSGP VSGN VSS
 
-* S_T, two fingers to halve the drain on the star
+* S_T, two fingers: the shared middle diffusion on the top plate, the outer two on the star
 XMTP TOPP ST VSGP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMTN TOPN ST VSGN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
@@ -19,16 +19,12 @@ XMCN TOPN STB TOPN VSS sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10
 * S_G pair
 * 8 um: its channel charge kicks the star and the tracking top plates below ground at the G edge,
 * and its 70 ohm is shared by every channel, so it adds no skew spread
-XMGP VSGP G VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=8.8u ps=13.1u
-XMGN VSGN G VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=8.8u ps=13.1u
+XMGP VSGP G VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMGN VSGN G VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * dummies on the star, turned on just after S_G opens
-XMCP VSGP GD VSGP VSS sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.4u ps=10.8u
-XMCN VSGN GD VSGN VSS sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.4u ps=10.8u
-
-* star route to five slices
-XWSP VSGP VSS cparasitic c=12f
-XWSN VSGN VSS cparasitic c=12f
+XMCP VSGP GD VSGP VSS sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XMCN VSGN GD VSGN VSS sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 
 XS0 ST0 STB0 PRE0 TOPP0 TOPN0 VSGP VSGN VSS nesta_sampler_slice
 XS1 ST1 STB1 PRE1 TOPP1 TOPN1 VSGP VSGN VSS nesta_sampler_slice

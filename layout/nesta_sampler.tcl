@@ -1,0 +1,254 @@
+drc off
+snap internal
+units microns
+cellname rename (UNNAMED) nesta_sampler
+load nesta_sampler
+
+# floorplan, um
+# The p side is drawn for y > 0 and mirrored into y < 0 for the n side. Slices sit on a chevron
+# above the S_G hub, so that every branch is one L of the same drawn length and needs no fold.
+set pitch 6.0
+set branch_width 2.5
+set hub_half 2.75
+set hub_y 2.0
+set axis_half 0.5
+set gap 0.5
+set finger_pitch 0.51
+
+set takeoff(0) [expr {$hub_y + 0.2 + $branch_width / 2}]
+set takeoff(1) [expr {$takeoff(0) + $branch_width + $gap}]
+set hub_top [expr {$takeoff(1) + $branch_width / 2}]
+set branch_length [expr {2 * $pitch - $hub_half + 2.0}]
+for {set k 0} {$k < 5} {incr k} {
+    set column [expr {$k - 2}]
+    set offset [expr {abs($column)}]
+    set slice_x($k) [expr {$column * $pitch}]
+    if {$offset == 0} {
+        set slice_y($k) [expr {$hub_top + $branch_length}]
+    } else {
+        set slice_y($k) [expr {$takeoff([expr {2 - $offset}]) + $branch_length \
+            - ($offset * $pitch - $hub_half)}]
+    }
+}
+
+# drawing helpers, y mirrored by side
+proc rect {layer x1 y1 x2 y2} {
+    global side
+    set ya [expr {$side * $y1}]
+    set yb [expr {$side * $y2}]
+    box values ${x1}um [expr {min($ya, $yb)}]um ${x2}um [expr {max($ya, $yb)}]um
+    paint $layer
+}
+
+# the cut box paints both metals; each metal is grown by its own margin for the endcap rules
+proc via {cut x1 y1 x2 y2 {lower_x 0} {lower_y 0.05} {upper_x 0} {upper_y 0.05}} {
+    set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
+    lassign [dict get $metals $cut] lower upper
+    rect $lower [expr {$x1 - $lower_x}] [expr {$y1 - $lower_y}] \
+        [expr {$x2 + $lower_x}] [expr {$y2 + $lower_y}]
+    rect $upper [expr {$x1 - $upper_x}] [expr {$y1 - $upper_y}] \
+        [expr {$x2 + $upper_x}] [expr {$y2 + $upper_y}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+proc tap {x1 y1 x2 y2} {
+    global side
+    set ya [expr {$side * $y1}]
+    set yb [expr {$side * $y2}]
+    box values ${x1}um [expr {min($ya, $yb)}]um ${x2}um [expr {max($ya, $yb)}]um
+    sg13g2::subconn_draw
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    global side
+    set ya [expr {$side * $y1}]
+    set yb [expr {$side * $y2}]
+    box values ${x1}um [expr {min($ya, $yb)}]um ${x2}um [expr {max($ya, $yb)}]um
+    label $name c $layer
+    port make
+}
+
+# the kit's nmos with its origin at (x, y); flipped puts the gate contacts at the bottom
+proc device {name width fingers x y flipped} {
+    global side
+    if {$side < 0} {
+        set flipped [expr {!$flipped}]
+    }
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_nmos $name -spice w $width l 0.13 nf $fingers \
+        conn_gates 1 topc 1 botc 0
+    select cell $name
+    if {$flipped} {
+        upsidedown
+    }
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - ($x2 - $x1) / 2.0}]
+    set dy [expr {$side * $y - ($y2 - $y1) / 2.0}]
+    move to ${dx}um ${dy}um
+    select clear
+}
+
+# source and drain strips of a finger of width w, in the frame of an unflipped device
+proc strip_span {width flipped} {
+    set low [expr {-$width / 2.0 + 0.04}]
+    set high [expr {$width / 2.0 - 0.23}]
+    if {$flipped} {
+        return [list [expr {-$high}] [expr {-$low}]]
+    }
+    return [list $low $high]
+}
+
+# one side of a slice, from its star entry at (x, y)
+proc slice {k x y} {
+    global side branch_width finger_pitch
+
+    # S_T, its half-size dummy on the left, S_TP on the right
+    set name [expr {$side > 0 ? "p" : "n"}]
+    set y_st [expr {$y + 2.6}]
+    set y_tp [expr {$y + 4.6}]
+    device xt${name}$k 10 2 $x $y_st 0
+    device xc${name}$k 5 1 [expr {$x - 1.3}] $y_st 0
+    device xr${name}$k 1 1 [expr {$x + 1.3}] $y_tp 0
+    lassign [strip_span 5 0] low high
+
+    # star band: the two outer S_T strips
+    rect m3 [expr {$x - 0.61}] $y [expr {$x + 0.61}] [expr {$y + 2.55}]
+    foreach dx [list -$finger_pitch $finger_pitch] {
+        via via2 [expr {$x + $dx - 0.1}] [expr {$y_st + $low + 0.05}] \
+            [expr {$x + $dx + 0.1}] [expr {$y + 2.5}]
+    }
+
+    # top-plate band: the shared S_T strip, both dummy strips, the S_TP drain
+    rect m3 [expr {$x - 1.655}] [expr {$y + 2.8}] [expr {$x + 1.145}] [expr {$y + 4.85}]
+    foreach dx {0 -1.555 -1.045} {
+        via via2 [expr {$x + $dx - 0.1}] [expr {$y + 2.85}] \
+            [expr {$x + $dx + 0.1}] [expr {$y_st + $high - 0.05}]
+    }
+    lassign [strip_span 1 0] tp_low tp_high
+    via via2 [expr {$x + 0.945}] [expr {$y_tp + $tp_low + 0.05}] \
+        [expr {$x + 1.145}] [expr {$y_tp + $tp_high - 0.05}]
+
+    # top-plate strap, 4.5 um by 2.0 um of Metal5 at 88 mohm/sq, 0.20 ohm
+    via via3 [expr {$x - 0.8}] [expr {$y + 3.0}] [expr {$x + 0.8}] [expr {$y + 4.6}] 0 0 0.1 0.1
+    via via4 [expr {$x - 0.8}] [expr {$y + 3.0}] [expr {$x + 0.8}] [expr {$y + 4.6}] 0.1 0.1 0 0
+    rect m5 [expr {$x - 1.0}] [expr {$y + 2.9}] [expr {$x + 1.0}] [expr {$y + 7.4}]
+    set plate [expr {$side > 0 ? "TOPP$k" : "TOPN$k"}]
+    pin $plate m5 [expr {$x - 1.0}] [expr {$y + 7.0}] [expr {$x + 1.0}] [expr {$y + 7.4}]
+
+    # substrate tap and S_TP source on the slice's VSS line
+    tap [expr {$x + 1.3}] [expr {$y + 0.6}] [expr {$x + 1.8}] [expr {$y + 3.2}]
+    via via1 [expr {$x + 1.455}] [expr {$y + 0.7}] [expr {$x + 1.655}] [expr {$y + 3.1}]
+    rect m3 [expr {$x + 1.455}] [expr {$y + 0.64}] [expr {$x + 1.655}] [expr {$y + 4.87}]
+    via via2 [expr {$x + 1.455}] [expr {$y + 0.7}] [expr {$x + 1.655}] [expr {$y + 3.1}]
+    via via2 [expr {$x + 1.455}] [expr {$y_tp + $tp_low + 0.05}] \
+        [expr {$x + 1.655}] [expr {$y_tp + $tp_high - 0.05}]
+    via via3 [expr {$x + 1.455}] [expr {$y + 0.7}] [expr {$x + 1.655}] [expr {$y + 4.77}]
+
+    # gates up to Metal3, then Metal4 lines down through the axis to the other side
+    via via2 [expr {$x - 0.3}] [expr {$y + 5.125}] [expr {$x + 0.3}] [expr {$y + 5.325}] 0 0 0.005 0
+    rect m3 [expr {$x - 0.305}] [expr {$y + 5.125}] [expr {$x + 0.305}] [expr {$y + 6.35}]
+    rect m3 [expr {$x - 2.3}] [expr {$y + 6.05}] [expr {$x + 0.305}] [expr {$y + 6.35}]
+    via via3 [expr {$x - 2.25}] [expr {$y + 6.1}] [expr {$x - 2.05}] [expr {$y + 6.3}] 0.05 0 0 0.05
+    # the single-finger gate contacts are below the Metal2 minimum area, so they are lengthened
+    foreach {dx stub} {-1.3 -1.85 1.3 2.3} {
+        rect m2 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + 5.85}]
+        via via2 [expr {$x + $dx - 0.1}] [expr {$y + 5.125}] [expr {$x + $dx + 0.1}] \
+            [expr {$y + 5.325}] 0 0 0 0.045
+        rect m3 [expr {min($x + $dx - 0.1, $x + $stub)}] [expr {$y + 5.45}] \
+            [expr {max($x + $dx + 0.1, $x + $stub)}] [expr {$y + 5.8}]
+        rect m3 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + 5.8}]
+    }
+    via via3 [expr {$x - 1.8}] [expr {$y + 5.5}] [expr {$x - 1.6}] [expr {$y + 5.75}] 0.05 0 0 0.05
+    via via3 [expr {$x + 2.05}] [expr {$y + 5.5}] [expr {$x + 2.25}] [expr {$y + 5.75}] 0.05 0 0 0.05
+    foreach {line x1 top} [list ST$k -2.25 6.35 STB$k -1.8 5.8 VSS 1.455 4.87 PRE$k 2.05 5.8] {
+        rect m4 [expr {$x + $x1}] 0 [expr {$x + $x1 + 0.2}] [expr {$y + $top}]
+        if {$side > 0 && $line ne "VSS"} {
+            pin $line m4 [expr {$x + $x1}] 1.0 [expr {$x + $x1 + 0.2}] 1.3
+        }
+    }
+    via via3 [expr {$x + 1.455}] -0.3 [expr {$x + 1.655}] 0.3 0 0 0 0
+}
+
+proc half {} {
+    global side pitch branch_width hub_half hub_y axis_half takeoff hub_top slice_x slice_y
+    global finger_pitch
+
+    # S_G and the star dummy, gates toward the axis
+    device [expr {$side > 0 ? "xgp" : "xgn"}] 8 4 -1.3 $hub_y 1
+    device [expr {$side > 0 ? "xdp" : "xdn"}] 5 2 1.35 [expr {$hub_y + 0.25}] 1
+    lassign [strip_span 2 1] low high
+    foreach i {1 3} {
+        set sx [expr {-1.3 + ($i - 2) * $finger_pitch}]
+        via via2 [expr {$sx - 0.1}] [expr {$hub_y + 0.25}] [expr {$sx + 0.1}] [expr {$hub_y + $high - 0.05}]
+    }
+    foreach i {0 2 4} {
+        set sx [expr {-1.3 + ($i - 2) * $finger_pitch}]
+        via via2 [expr {$sx - 0.1}] [expr {$hub_y + $low + 0.05}] [expr {$sx + 0.1}] [expr {$hub_y - 0.1}]
+    }
+    lassign [strip_span 2.5 1] dummy_low dummy_high
+    foreach i {0 1 2} {
+        set sx [expr {1.35 + ($i - 1) * $finger_pitch}]
+        via via2 [expr {$sx - 0.1}] [expr {$hub_y + 0.25 + $dummy_low + 0.05}] \
+            [expr {$sx + 0.1}] [expr {$hub_y + 0.25 + $dummy_high - 0.05}]
+    }
+
+    # S_G sources to the VSS bar on the axis
+    rect m3 -2.42 $axis_half -0.18 [expr {$hub_y + $low}]
+    rect m3 -2.42 [expr {$hub_y + $low}] -0.18 [expr {$hub_y - 0.05}]
+
+    # gates straight across the axis
+    rect m2 -2.32 0 -0.28 [expr {$hub_y - 1.025}]
+    rect m2 0.84 0 1.86 [expr {$hub_y + 0.25 - 1.275}]
+
+    # hub plate over S_G and the dummy
+    set bottom [expr {$hub_y + 0.2}]
+    rect m3 -$hub_half $bottom $hub_half $hub_top
+    rect m3 0.64 [expr {$hub_y + 0.25 + $dummy_low}] 2.06 $bottom
+    set star [expr {$side > 0 ? "VSGP" : "VSGN"}]
+    pin $star m3 -0.5 [expr {$bottom + 1.0}] 0.5 [expr {$bottom + 1.5}]
+
+    # star branches, each 11.25 um by 2.5 um of Metal3 at 88 mohm/sq: 0.40 ohm
+    # length is the centre line from the hub edge to the slice entry; the one bend is not counted
+    set half_width [expr {$branch_width / 2}]
+    rect m3 -$half_width $hub_top $half_width $slice_y(2)
+    foreach k {0 1 3 4} {
+        set x $slice_x($k)
+        set level $takeoff([expr {abs($k - 2) == 2 ? 0 : 1}])
+        if {$x < 0} {
+            rect m3 [expr {$x - $half_width}] [expr {$level - $half_width}] -$hub_half \
+                [expr {$level + $half_width}]
+        } else {
+            rect m3 $hub_half [expr {$level - $half_width}] [expr {$x + $half_width}] \
+                [expr {$level + $half_width}]
+        }
+        rect m3 [expr {$x - $half_width}] [expr {$level - $half_width}] [expr {$x + $half_width}] \
+            $slice_y($k)
+    }
+
+    for {set k 0} {$k < 5} {incr k} {
+        slice $k $slice_x($k) $slice_y($k)
+    }
+
+    # VSS bar and its substrate taps, clear of the gate lines of S_G
+    set reach [expr {2 * $pitch + 2.5}]
+    rect m3 -$reach 0 $reach $axis_half
+    foreach {x1 x2} [list -[expr {$reach - 0.5}] -3.5 3.5 [expr {$reach - 0.5}]] {
+        tap $x1 0 $x2 0.2
+        via via1 [expr {$x1 + 0.1}] 0 [expr {$x2 - 0.1}] 0.1 0 0 0.06 0
+        via via2 [expr {$x1 + 0.1}] 0 [expr {$x2 - 0.1}] 0.1 0.06 0 0 0
+    }
+}
+
+foreach side {1 -1} {
+    half
+}
+
+set side 1
+pin G m2 -2.32 -0.1 -0.28 0.1
+pin GD m2 0.84 -0.1 1.86 0.1
+pin VSS m3 -10.0 -0.3 -9.0 0.3
+
+select top cell
+file mkdir build/layout
+gds write build/layout/nesta_sampler.gds
+quit -noprompt
