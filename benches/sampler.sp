@@ -1,11 +1,10 @@
 nesta sampler: sampling instants of the five slices from one fall of G, equal loads
 .include $ROOT/benches/lib/drivers.spice
 
-* G falls at tg and opens S_G with every S_T still on, so that one edge sets all five instants.
-* The input stops 0.15 ns after its zero crossing and returns to the common mode before S_T opens,
-* because S_T injects in proportion to the level it opens at, and at the ramp's end level that
-* differed from slice to slice by 2 ps of input. A second run with the ramp falling cancels the
-* rest of the injection, and the return step gives the top plates' gain.
+* G falls once at tg with every S_T on, so one edge sets all five instants. The input stops
+* 0.15 ns after its zero crossing and is back at the common mode before S_T opens, because S_T
+* injects in proportion to the level it opens at: opened at the ramp's end level, the slices read
+* 2 ps apart. The falling run cancels the rest of the injection.
 .param dir=1 shift=0 rate=0.25e9 tg=2n
 .param tstart={tg+shift-0.6n} tstop={tg+shift+0.15n} tback={tg+shift+0.3n} tst={tg+0.7n}
 .param ahead={rate*0.6n} behind={rate*0.15n}
@@ -60,8 +59,8 @@ let instant_ps = vector(5)
 let pedestal = vector(5)
 let gain = vector(5)
 
-* a rising and a falling pass through zero at the G edge, then both again through zero at
-* the slices' mean instant, so that the charge S_T injects at the held level scales nothing
+* rising and falling through zero at the G edge, then again through zero at the mean instant,
+* so that the top plates hold almost nothing that a gain error could scale
 foreach round 1 2
   foreach direction 1 -1
     alterparam shift=$&shift

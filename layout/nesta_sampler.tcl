@@ -7,6 +7,8 @@ load nesta_sampler
 # floorplan, um
 # The p side is drawn for y > 0 and mirrored into y < 0 for the n side. Slices sit on a chevron
 # above the S_G hub, so that every branch is one L of the same drawn length and needs no fold.
+# Sheet resistances are the typical ones of the kit's Magic extraction rules
+# (libs.tech/magic/ihp-sg13g2-extract.tech): 88 mohm/sq for Metal2 to Metal5.
 set pitch 6.0
 set branch_width 2.5
 set hub_half 2.75
@@ -100,7 +102,7 @@ proc strip_span {width flipped} {
 
 # one side of a slice, from its star entry at (x, y)
 proc slice {k x y} {
-    global side branch_width finger_pitch
+    global side finger_pitch
 
     # S_T, its half-size dummy on the left, S_TP on the right
     set name [expr {$side > 0 ? "p" : "n"}]
@@ -118,7 +120,8 @@ proc slice {k x y} {
             [expr {$x + $dx + 0.1}] [expr {$y + 2.5}]
     }
 
-    # top-plate band: the shared S_T strip, both dummy strips, the S_TP drain
+    # top-plate band, 2.8 um by 2.05 um of Metal3 (0.12 ohm end to end): the shared S_T strip,
+    # both dummy strips and the S_TP drain
     rect m3 [expr {$x - 1.655}] [expr {$y + 2.8}] [expr {$x + 1.145}] [expr {$y + 4.85}]
     foreach dx {0 -1.555 -1.045} {
         via via2 [expr {$x + $dx - 0.1}] [expr {$y + 2.85}] \
@@ -128,7 +131,7 @@ proc slice {k x y} {
     via via2 [expr {$x + 0.945}] [expr {$y_tp + $tp_low + 0.05}] \
         [expr {$x + 1.145}] [expr {$y_tp + $tp_high - 0.05}]
 
-    # top-plate strap, 4.5 um by 2.0 um of Metal5 at 88 mohm/sq, 0.20 ohm
+    # top-plate strap: 4.5 um by 2.0 um of Metal5, 2.25 squares at 88 mohm/sq, 0.20 ohm
     via via3 [expr {$x - 0.8}] [expr {$y + 3.0}] [expr {$x + 0.8}] [expr {$y + 4.6}] 0 0 0.1 0.1
     via via4 [expr {$x - 0.8}] [expr {$y + 3.0}] [expr {$x + 0.8}] [expr {$y + 4.6}] 0.1 0.1 0 0
     rect m5 [expr {$x - 1.0}] [expr {$y + 2.9}] [expr {$x + 1.0}] [expr {$y + 7.4}]
@@ -207,8 +210,9 @@ proc half {} {
     set star [expr {$side > 0 ? "VSGP" : "VSGN"}]
     pin $star m3 -0.5 [expr {$bottom + 1.0}] 0.5 [expr {$bottom + 1.5}]
 
-    # star branches, each 11.25 um by 2.5 um of Metal3 at 88 mohm/sq: 0.40 ohm
-    # length is the centre line from the hub edge to the slice entry; the one bend is not counted
+    # star branches: each 11.25 um along its centre line from the hub edge to the slice, 2.5 um of
+    # Metal3, 4.5 squares at 88 mohm/sq, 0.40 ohm (0.46 ohm at the kit's high-resistance corner).
+    # S_G sits left of the hub centre, so the plate adds 0.03 to 0.08 ohm before each branch.
     set half_width [expr {$branch_width / 2}]
     rect m3 -$half_width $hub_top $half_width $slice_y(2)
     foreach k {0 1 3 4} {
