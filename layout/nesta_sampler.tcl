@@ -176,43 +176,46 @@ proc half {} {
     global side pitch branch_width hub_half hub_y axis_half takeoff hub_top slice_x slice_y
     global finger_pitch
 
-    # S_G and the star dummy, gates toward the axis
-    device [expr {$side > 0 ? "xgp" : "xgn"}] 8 4 -1.3 $hub_y 1
-    device [expr {$side > 0 ? "xdp" : "xdn"}] 5 2 1.35 [expr {$hub_y + 0.25}] 1
+    # S_G at the hub centre, the star dummy above it, both gates toward the axis
+    set dummy_y [expr {$hub_y + 3.05}]
+    device [expr {$side > 0 ? "xgp" : "xgn"}] 8 4 0 $hub_y 1
+    device [expr {$side > 0 ? "xdp" : "xdn"}] 5 2 0 $dummy_y 1
     lassign [strip_span 2 1] low high
     foreach i {1 3} {
-        set sx [expr {-1.3 + ($i - 2) * $finger_pitch}]
+        set sx [expr {($i - 2) * $finger_pitch}]
         via via2 [expr {$sx - 0.1}] [expr {$hub_y + 0.25}] [expr {$sx + 0.1}] [expr {$hub_y + $high - 0.05}]
     }
     foreach i {0 2 4} {
-        set sx [expr {-1.3 + ($i - 2) * $finger_pitch}]
+        set sx [expr {($i - 2) * $finger_pitch}]
         via via2 [expr {$sx - 0.1}] [expr {$hub_y + $low + 0.05}] [expr {$sx + 0.1}] [expr {$hub_y - 0.1}]
     }
     lassign [strip_span 2.5 1] dummy_low dummy_high
     foreach i {0 1 2} {
-        set sx [expr {1.35 + ($i - 1) * $finger_pitch}]
-        via via2 [expr {$sx - 0.1}] [expr {$hub_y + 0.25 + $dummy_low + 0.05}] \
-            [expr {$sx + 0.1}] [expr {$hub_y + 0.25 + $dummy_high - 0.05}]
+        set sx [expr {($i - 1) * $finger_pitch}]
+        via via2 [expr {$sx - 0.1}] [expr {$dummy_y + $dummy_low + 0.05}] \
+            [expr {$sx + 0.1}] [expr {$dummy_y + $dummy_high - 0.05}]
     }
 
     # S_G sources to the VSS bar on the axis
-    rect m3 -2.42 $axis_half -0.18 [expr {$hub_y + $low}]
-    rect m3 -2.42 [expr {$hub_y + $low}] -0.18 [expr {$hub_y - 0.05}]
+    rect m3 -1.12 $axis_half 1.12 [expr {$hub_y - 0.05}]
 
-    # gates straight across the axis
-    rect m2 -2.32 0 -0.28 [expr {$hub_y - 1.025}]
-    rect m2 0.84 0 1.86 [expr {$hub_y + 0.25 - 1.275}]
+    # G straight across the axis, GD round both sides of S_G under the hub plate
+    rect m2 -1.02 0 1.02 [expr {$hub_y - 1.025}]
+    set bar [expr {$dummy_y - 1.25}]
+    rect m2 -1.53 [expr {$bar - 0.225}] 1.53 [expr {$bar - 0.025}]
+    foreach x1 {-1.53 1.33} {
+        rect m2 $x1 0 [expr {$x1 + 0.2}] [expr {$bar - 0.025}]
+    }
 
     # hub plate over S_G and the dummy
     set bottom [expr {$hub_y + 0.2}]
     rect m3 -$hub_half $bottom $hub_half $hub_top
-    rect m3 0.64 [expr {$hub_y + 0.25 + $dummy_low}] 2.06 $bottom
     set star [expr {$side > 0 ? "VSGP" : "VSGN"}]
     pin $star m3 -0.5 [expr {$bottom + 1.0}] 0.5 [expr {$bottom + 1.5}]
 
     # star branches: each 11.25 um along its centre line from the hub edge to the slice, 2.5 um of
     # Metal3, 4.5 squares at 88 mohm/sq, 0.40 ohm (0.46 ohm at the kit's high-resistance corner).
-    # S_G sits left of the hub centre, so the plate adds 0.03 to 0.08 ohm before each branch.
+    # The hub plate adds about 0.1 ohm between S_G and every branch.
     set half_width [expr {$branch_width / 2}]
     rect m3 -$half_width $hub_top $half_width $slice_y(2)
     foreach k {0 1 3 4} {
@@ -248,8 +251,8 @@ foreach side {1 -1} {
 }
 
 set side 1
-pin G m2 -2.32 -0.1 -0.28 0.1
-pin GD m2 0.84 -0.1 1.86 0.1
+pin G m2 -1.02 -0.1 1.02 0.1
+pin GD m2 1.33 -0.1 1.53 0.1
 pin VSS m3 -10.0 -0.3 -9.0 0.3
 
 select top cell
