@@ -7,9 +7,11 @@ BUILD     := build/logic
 RTL       := $(wildcard rtl/*.sv)
 LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
-.PHONY: all clean test test-scripts test-logic logic-figures convert crossed sine layout
+.PHONY: all clean test test-scripts test-logic logic-figures convert crossed sine layout layout-png
 
-all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice build/layout/nesta_carray.gds
+LAYOUTS := build/layout/nesta_carray.gds build/layout/nesta_sampler.gds
+
+all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice $(LAYOUTS)
 
 # verilator library for d_cosim
 # vlnggen names its output after a .v source, and with .sv sources alone it writes .so
@@ -124,15 +126,22 @@ logic-figures:
 
 # drawn cells, each from its own Magic script
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-layout: build/layout/nesta_carray.gds
+layout: $(LAYOUTS)
 
 # magic exits with 0 after an error in its script, so only a fresh GDS counts
-build/layout/nesta_carray.gds: layout/nesta_carray.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) layout/nesta_carray.tcl < /dev/null > build/layout/nesta_carray.log 2>&1
-	test -f $@ || { cat build/layout/nesta_carray.log; exit 1; }
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -f $@ || { cat build/layout/$*.log; exit 1; }
+
+# pictures of the drawn cells for the datasheet
+layout-png: doc/nesta_carray.png doc/nesta_sampler.png
+
+doc/%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 test-scripts:
 	tclsh tests/run.tcl
