@@ -30,13 +30,14 @@ RINN srcn inn 50
 .include $ROOT/benches/lib/converter.spice
 
 * a long run: looser tolerance and trapezoidal steps, which cut its time by half at no visible
-* error in the words (the ramp moves 7.6 mV a slot, the tolerance is about 0.5 mV)
+* error in the words (the ramp moves 7.6 mV a slot, the tolerance is about 0.5 mV); a 0.25 ns
+* largest step gave the same words as 0.1 ns with 12% fewer time points at tt
 .option reltol=1e-3 method=trap
 .options klu
 
 .save v(xcore.g) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(srcp) v(srcn)
 + v(rel4) v(rel3) v(rel2) v(rel1) v(rel0)
-.tran 0.1n {tramp+25n} 0 0.1n uic
+.tran 0.1n {tramp+25n} 0 0.25n uic
 
 .control
 set wr_singlescale
