@@ -7,8 +7,8 @@ nesta comparator offset, ramp search at the first and last decisions' common mod
 * reset to these levels with the preamplifier off, as after sampling, so its turn-on kick
 * comes on top as it does in the channel (cm_first_v and cm_last_v).
 .param incm_min=0.55 incm_max=0.65
-.param k_tt=0.782 k_ss=0.799 k_ff=0.746
-.param ped_tt=0.0076 ped_ss=0.0045 ped_ff=0.0121
+.param k_tt=0.775 k_ss=0.748 k_ff=0.725
+.param ped_tt=0.0023 ped_ss=0.0179 ped_ff=0.0123
 .param cm_first={max(max(k_tt*(vref-incm_min)+ped_tt, k_ss*(vref-incm_min)+ped_ss), k_ff*(vref-incm_min)+ped_ff)}
 .param cm_last={min(min(k_tt*(vref-incm_max-vref*14/64)+ped_tt, k_ss*(vref-incm_max-vref*14/64)+ped_ss),
 + k_ff*(vref-incm_max-vref*14/64)+ped_ff)}
@@ -98,7 +98,7 @@ foreach side 0 1
   alterparam nstrobe = 12
   alterparam dstep = 0.3
   reset
-  tran 0.1n 90n 0 0.1n
+  tran 0.08n 90n 0 0.08n
   meas tran vsupply find v(vdd) at=1n
   let vh = vsupply/2
   let tcoarse = 0
@@ -120,7 +120,7 @@ foreach side 0 1
   alterparam nstrobe = 16
   alterparam dstep = 0.3
   reset
-  tran 0.1n 110n 0 0.1n
+  tran 0.08n 110n 0 0.08n
   meas tran vsupply find v(vdd) at=1n
   let vh = vsupply/2
   let tfine = 0
@@ -152,7 +152,7 @@ foreach side 0 1
   alterparam nstrobe = 1
   alterparam dstep = $&dhigh
   reset
-  tran 0.1n 50n 0 0.1n
+  tran 0.08n 50n 0 0.08n
   meas tran vsupply find v(vdd) at=1n
   let vh = vsupply/2
   let before = vsupply

@@ -62,7 +62,11 @@ Offset runs stopped with 'timestep too small'
 ---------------------------------------------
 One to four of every 30 mismatch samples stopped where the latch resolved from near metastability at
 the fine strobes of the offset search. The bench now runs with a 0.1 ns maximum step, and its
-three 50 ohm driver inputs carry 20 fF of wire; 90 samples then completed.
+three 50 ohm driver inputs carry 20 fF of wire; 90 samples then completed. After the search was
+shortened (coarse ramp of 12 strobes, fine ramp of 16) and the common modes moved with the drawn
+array and sampler, sample 15 at ff_hot stopped the same way in its coarse ramp. With a 0.08 ns
+maximum step it completes (8.14 mV at the last decision, the same within 0.3 uV at 0.05 ns), and the
+90 samples of the three corners complete.
 
 Latch input pair overstressed by the reset edge
 -----------------------------------------------
