@@ -32,6 +32,8 @@ for {set k 0} {$k < 5} {incr k} {
             - ($offset * $pitch - $hub_half)}]
     }
 }
+# every gate line ends 1.2 um above the central slice's shield cut, so that all of them end over it
+set line_top [expr {$slice_y(2) + 8.5}]
 
 # drawing helpers, y mirrored by side
 proc rect {layer x1 y1 x2 y2} {
@@ -147,28 +149,56 @@ proc slice {k x y} {
         [expr {$x + 1.655}] [expr {$y_tp + $tp_high - 0.05}]
     via via3 [expr {$x + 1.455}] [expr {$y + 0.7}] [expr {$x + 1.655}] [expr {$y + 4.77}]
 
-    # gates up to Metal3, then Metal4 lines down through the axis to the other side
+    # gates up to Metal3
     via via2 [expr {$x - 0.3}] [expr {$y + 5.125}] [expr {$x + 0.3}] [expr {$y + 5.325}] 0 0 0.005 0
     rect m3 [expr {$x - 0.305}] [expr {$y + 5.125}] [expr {$x + 0.305}] [expr {$y + 6.35}]
-    rect m3 [expr {$x - 2.3}] [expr {$y + 6.05}] [expr {$x + 0.305}] [expr {$y + 6.35}]
-    via via3 [expr {$x - 2.25}] [expr {$y + 6.1}] [expr {$x - 2.05}] [expr {$y + 6.3}] 0.05 0 0 0.05
+    rect m3 [expr {$x - 3.35}] [expr {$y + 6.05}] [expr {$x + 0.305}] [expr {$y + 6.35}]
     # the single-finger gate contacts are below the Metal2 minimum area, so they are lengthened
-    foreach {dx stub} {-1.3 -1.85 1.3 2.3} {
+    foreach {dx stub top} {-1.3 -1.85 5.8 1.3 1.4 6.9} {
         rect m2 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + 5.85}]
         via via2 [expr {$x + $dx - 0.1}] [expr {$y + 5.125}] [expr {$x + $dx + 0.1}] \
             [expr {$y + 5.325}] 0 0 0 0.045
         rect m3 [expr {min($x + $dx - 0.1, $x + $stub)}] [expr {$y + 5.45}] \
             [expr {max($x + $dx + 0.1, $x + $stub)}] [expr {$y + 5.8}]
-        rect m3 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + 5.8}]
+        rect m3 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + $top}]
     }
-    via via3 [expr {$x - 1.8}] [expr {$y + 5.5}] [expr {$x - 1.6}] [expr {$y + 5.75}] 0.05 0 0 0.05
-    via via3 [expr {$x + 2.05}] [expr {$y + 5.5}] [expr {$x + 2.25}] [expr {$y + 5.75}] 0.05 0 0 0.05
-    foreach {line x1 top} [list ST$k -2.25 6.35 STB$k -1.8 5.8 VSS 1.455 4.87 PRE$k 2.05 5.8] {
-        rect m4 [expr {$x + $x1}] 0 [expr {$x + $x1 + 0.2}] [expr {$y + $top}]
-        if {$side > 0 && $line ne "VSS"} {
-            pin $line m4 [expr {$x + $x1}] 1.0 [expr {$x + $x1 + 0.2}] 1.3
+    # one Metal3 piece for STB, because its via beside the dummy's gate stub left a 0.15 um notch
+    rect m3 [expr {$x - 1.85}] [expr {$y + 5.08}] [expr {$x - 1.2}] [expr {$y + 5.8}]
+    rect m3 [expr {$x - 2.6}] [expr {$y + 6.6}] [expr {$x + 1.4}] [expr {$y + 6.9}]
+
+    # gate lines on Metal5 over a VSS shield on Metal4
+    # Every line runs straight from -line_top to line_top whatever the slice's height, and the shield
+    # is cut only where the slice's own gates come up, so that every slice drives the same load and
+    # no line sees the star it crosses. PRE runs between ST and STB, which switch together.
+    global line_top
+    foreach {line x1 tap_low tap_high} [list ST$k -3.3 6.0 6.5 PRE$k -2.55 6.55 7.05 STB$k -1.8 5.2 5.75] {
+        set x2 [expr {$x1 + 0.2}]
+        set y_via [expr {($tap_low + $tap_high) / 2}]
+        rect m4 [expr {$x + $x1 - 0.05}] [expr {$y + $tap_low}] [expr {$x + $x2 + 0.05}] \
+            [expr {$y + $tap_high}]
+        rect m3 [expr {$x + $x1 - 0.05}] [expr {$y + $y_via - 0.15}] [expr {$x + $x2 + 0.05}] \
+            [expr {$y + $y_via + 0.15}]
+        rect via3 [expr {$x + $x1}] [expr {$y + $y_via - 0.1}] [expr {$x + $x2}] [expr {$y + $y_via + 0.1}]
+        rect via4 [expr {$x + $x1}] [expr {$y + $y_via - 0.1}] [expr {$x + $x2}] [expr {$y + $y_via + 0.1}]
+        rect m5 [expr {$x + $x1}] 0 [expr {$x + $x2}] $line_top
+        if {$side > 0} {
+            pin $line m5 [expr {$x + $x1}] 1.0 [expr {$x + $x2}] 1.3
         }
     }
+
+    # the shield is narrower beside the top-plate vias only
+    rect m4 [expr {$x - 4.1}] 0 [expr {$x - 1.2}] [expr {$y + 4.95}]
+    rect m4 [expr {$x - 1.2}] 0 [expr {$x + 0.3}] [expr {$y + 2.6}]
+    rect m4 [expr {$x - 4.1}] [expr {$y + 7.3}] [expr {$x + 0.3}] $line_top
+    via via3 [expr {$x - 3.9}] -0.3 [expr {$x - 1.4}] 0.3 0 0 0 0
+
+    # VSS line toward the next slice, which also ties the shield above the cut
+    rect m5 [expr {$x - 4.05}] 0 [expr {$x - 3.85}] $line_top
+    rect via4 [expr {$x - 4.05}] 1.5 [expr {$x - 3.85}] 1.7
+    rect via4 [expr {$x - 4.05}] [expr {$line_top - 0.7}] [expr {$x - 3.85}] [expr {$line_top - 0.5}]
+
+    # S_TP source down to the VSS bar
+    rect m4 [expr {$x + 1.455}] 0 [expr {$x + 1.655}] [expr {$y + 4.87}]
     via via3 [expr {$x + 1.455}] -0.3 [expr {$x + 1.655}] 0.3 0 0 0 0
 }
 
