@@ -183,10 +183,9 @@ error is 0.021 LSB at tt without mismatch and 0.043 LSB over 8 samples at ff_hot
 
 Sampler slices apart by the load on their gate lines
 ----------------------------------------------------
-On the extracted core the five sampling instants spread by 12.5 ps at tt, against 2.2 ps on the
-schematic. After S_G opens, the star floats and still shares charge with the sampled top plate
-until that channel's S_T opens, so each instant moves with the delay from the fall of G to the fall
-of its own S_T gate. The drawn sampler ran each slice's gate lines straight down to the axis, so the
+On the extracted core the five sampling instants spread by 12.5 ps at tt without mismatch. After
+S_G opens, the star floats and still shares charge with the sampled top plate until that channel's
+S_T opens, so each instant moves with the delay from the fall of G to the fall of its own S_T gate. The drawn sampler ran each slice's gate lines straight down to the axis, so the
 central slice's lines were three times as long as the outer ones and crossed the hub: 8.2 to
 15.4 fF on ST and 7.3 to 14.5 fF on STB. The sampler bench did not see it, because it closed all
 five S_T together and opened them from one bench driver.
@@ -197,7 +196,13 @@ and STB and a VSS line on the neighbour's side. The extracted loads are 17.1 to 
 12.2 to 12.4 fF on STB and 16.0 to 16.1 fF on PRE, with at most 0.22 fF to either star net. The
 sampler bench now samples one slice a slot, each S_T driven by nesta_sampctl and G by a driver of
 clkgen's size. Without mismatch it read 7.5, 10.6 and 6.1 ps on the earlier layout at tt, ss_cold
-and ff_hot, and 0.15, 0.20 and 0.11 ps on this one. The core's skew bench reads 2.8 ps at tt.
+and ff_hot, and 0.15, 0.20 and 0.11 ps on this one.
+
+The core's skew bench now reads 2.8 ps at tt without mismatch (0.09 ps on the schematics), with
+channels 1 to 3 within 0.02 ps of each other and channels 0 and 4 ahead by 2.8 and 2.0 ps. With the
+5 fF of wiring between each top plate and its star net taken out of the extracted netlist it read
+0.2 ps, so the rest comes from that coupling inside each slice, which brings the other channels'
+top plates onto the floating star. Both layouts have it.
 
 With mismatch the row still misses at ss_cold: 3.33 and 3.35 ps in two of eight samples (2.4 ps
 at most in the others, 1.9 ps at tt and 1.6 ps at ff_hot). In both, the instants follow the spread
