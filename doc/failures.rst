@@ -212,3 +212,21 @@ With mismatch the row still misses at ss_cold: 3.33 and 3.35 ps in two of eight 
 at most in the others, 1.9 ps at tt and 1.6 ps at ff_hot). In both, the instants follow the spread
 of the delay from G to the S_T gate (7 ps of 185 ps) at about 0.46 ps a picosecond, so what is left
 is the mismatch of the S_T gate drivers in nesta_sampctl, which this bench now takes in.
+
+The pull-up of STB and the pull-down of the S_T gate in ``nesta_sampctl`` were then doubled (6 and
+8 um), which shortens the delay from G and its spread. The sampler row then reads 1.1 to 1.4 ps in
+the ss_cold samples that had read 2.3 to 3.4 ps, and the configuration passes. On the core's skew
+bench (8 samples at each corner) skew_spread reads 4.41, 4.84 and 1.69 ps at tt, ss_cold and
+ff_hot, against 5 ps.
+
+Top plates below -0.02 V with the drawn sampler
+-----------------------------------------------
+With the extracted sampler the top plates of the settle bench fell to -20.9 mV at ff_hot, where
+the schematic had -18 mV. S_T turned off faster than STB, the gate of the top-plate dummies, could
+rise under their load. A 3 um pull-up of STB (2 um before) brought the floor to -11.5 mV, and the
+doubled path above keeps it at -15.8 mV (settle bench, three corners). In the core's skew bench the
+floor still reads -22.9 mV at ss_cold, -22.0 mV at tt and -18.9 mV at ff_hot over 8 samples. There
+the sampled plate follows the floating star (-28 to -32 mV) while its S_T turns off, and again as
+REL releases the bottom plates. Two more attempts on the worst samples (ss_cold sample 7, tt
+sample 1) gave no better: the S_T pull-down back at 4 um read -24.0 and -20.1 mV, and a 9 um STB
+pull-up -24.8 and -21.5 mV. The row stays open with its best figure.

@@ -30,12 +30,14 @@ XMO1P REL latqb VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=
 XMN1N STB G nn1 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMN2N nn1 TOP nn2 VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMN3N nn2 latqb VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMN1P STB G VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ lifts STB, the top-plate dummies' gate, as fast as S_T falls
+XMN1P STB G VDD VDD sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ lifts STB, the top-plate dummies' gate, as fast as S_T falls
 XMN2P STB TOP VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMN3P STB latqb VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * weak long pull-up ramps S_T on; strong pull-down opens it right behind G
-XMD1N ST STB VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The star shares charge with the top plate until S_T opens, so the delay from G moves the instant
+* by about half its own spread. The path is wide to keep its mismatch small.
+XMD1N ST STB VSS VSS sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMD1P ST STB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 .ends
 
