@@ -230,3 +230,16 @@ the sampled plate follows the floating star (-28 to -32 mV) while its S_T turns 
 REL releases the bottom plates. Two more attempts on the worst samples (ss_cold sample 7, tt
 sample 1) gave no better: the S_T pull-down back at 4 um read -24.0 and -20.1 mV, and a 9 um STB
 pull-up -24.8 and -21.5 mV. The row stays open with its best figure.
+
+Bottom plates slow behind their track wiring
+--------------------------------------------
+With the drawn array in the converter, the ramp rows fell from 0.52 to 0.80 LSB (function) at tt
+and to 1.01 LSB (function) and 0.71 LSB (ramp_linearity) at ss_cold, in the clean-clone CI run of
+commit 153757e. The array's bottom-plate tracks carry 40 to 85 fF of wiring each, mostly to the
+neighbouring tracks, while the reference switches of ``nesta_dacsw`` had been sized for their units
+alone (0.15 um for one unit). A switching weight then pulled its neighbours off their reference
+level for longer than a bit cycle, and the codes went wrong at the 8-unit transitions (7 to 8 and
+23 to 24). The switches of the 4-unit and smaller weights are now 1.2 um pairs and those of the
+8-unit weight 2.4 um pairs. Ramp runs at ss_cold, spare 0 (``signoff sim``): with the smaller
+switches widened ramp_linearity read 0.50 LSB and function 1.13 LSB, and with the 8-unit pair
+widened too function read 0.56 LSB (4 um pairs gave the same).

@@ -91,9 +91,14 @@ small'. The crossings are listed in `signoff/pending` (key `crossed_corners`).
 
 The project needs the `signoff` command (`signoff help`), installed on the machine. It runs the
 benches at the locked corners and samples and judges every row of `signoff/nesta.limits.toml`, an
-equal copy of the locked limits, and the project's own rows in `signoff/nesta.toml`. Only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+equal copy of the locked limits, and the project's own rows. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/nesta.toml` | models | the whole converter's rows, with the array and the sampler extracted and every other block on its schematic |
+| `signoff/nesta_carray.toml` | analog | the drawn array: KLayout DRC, LVS, extraction and its bit-weight row, and the planted layout fault |
+| `signoff/nesta_sampler.toml` | analog | the drawn sampler: KLayout DRC, LVS, extraction and the spread of its five slices' instants |
 
 ## Getting started
 
@@ -104,9 +109,12 @@ bash .ci/install && make convert     # the main job: 128 words of a full-scale r
 bash .ci/run                         # the tests: build, script and logic tests, signoff run, open list
 ```
 
-`make convert` builds the logic, runs the whole converter from power-up in ngspice with the logic
-co-simulated through d_cosim and Verilator, and prints each word with its sampling time, input, ideal
-code and channel. It takes about 15 to 22 minutes of one thread.
+`make convert` builds the logic and the two drawn cells, runs the whole converter from power-up in
+ngspice with the logic co-simulated through d_cosim and Verilator and the drawn cells extracted, and
+prints each word with its sampling time, input, ideal code and channel. It takes about 15 to 22
+minutes of one thread. `make layout` alone draws the array and the sampler into `build/layout/`
+(Magic, a few seconds), and `make layout-png` redraws their pictures in `doc/` (KLayout's Python
+module, `PYTHON_EXE`).
 
 Two longer records are make targets outside CI: `make sine` (the sine record above, two runs of
 about 22 minutes) and `make crossed` (the crossed corners, about 100 minutes of CPU spread over the
@@ -118,11 +126,12 @@ machine's cores). Their results go to `build/sine` and `build/crossed`.
 |---|---|
 | spice/ | one subcircuit a file: the eight leaf cells, `nesta_channel`, `nesta_core`, and the co-simulation wrapper of the logic |
 | rtl/ | the logic in SystemVerilog: `nesta_seq`, `nesta_ring`, `nesta_out`, `nesta_logic`, the d_cosim wrapper `nesta_cosim` |
-| benches/ | ngspice decks: ramp, sine, skew, offset, cmpstress, settle, power, rampdrv, logic_probe; `lib/` holds the converter instance and bench drivers |
+| benches/ | ngspice decks: ramp, sine, skew, offset, cmpstress, settle, power, rampdrv, logic_probe, and the drawn cells' own carray and sampler; `lib/` holds the converter instance and bench drivers |
 | scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist), SNDR, and the word printer |
 | tests/ | Tcl tests of the measurements (`tests/run.tcl`), logic benches (`tests/logic/`), planted faults (`tests/faults/`), project inputs (`tests/cases/`: netlists and tables of the tests, the crossed-corner and sine configurations) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
+| layout/ | one Magic script for each drawn cell, `nesta_carray` and `nesta_sampler` |
+| signoff/ | the three sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design failures, the drawn cells (`layout.rst`) and their pictures, which `make layout-png` generated with `scripts/layout_png.py` |
 
 ## Run times
 
