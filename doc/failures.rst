@@ -239,7 +239,12 @@ commit 153757e. The array's bottom-plate tracks carry 40 to 85 fF of wiring each
 neighbouring tracks, while the reference switches of ``nesta_dacsw`` had been sized for their units
 alone (0.15 um for one unit). A switching weight then pulled its neighbours off their reference
 level for longer than a bit cycle, and the codes went wrong at the 8-unit transitions (7 to 8 and
-23 to 24). The switches of the 4-unit and smaller weights are now 1.2 um pairs and those of the
-8-unit weight 2.4 um pairs. Ramp runs at ss_cold, spare 0 (``signoff sim``): with the smaller
-switches widened ramp_linearity read 0.50 LSB and function 1.13 LSB, and with the 8-unit pair
-widened too function read 0.56 LSB (4 um pairs gave the same).
+23 to 24). The switches of the 4-unit and smaller weights are now 1.2 um pairs, as those of the
+8-unit weight were. Ramp runs at ss_cold, spare 0 (``signoff sim``): with the smaller switches
+widened ramp_linearity read 0.50 LSB and function 1.13 LSB, and with the 8-unit pair widened to
+2.4 um too function read 0.56 LSB (4 um pairs gave the same). The wider 8-unit pair was taken back,
+because in the CI run of commit 4301dc8 it moved every skew sample at tt by about 1.3 ps (5.69 ps
+worst against 5 ps). One skew sample at tt (sample 1) read 6.12 ps with only the 8-unit pair
+widened and 4.19 ps with only the smaller ones, against 4.41 ps with neither. The skew bench
+measures each channel's gain by a step of this 8-unit weight, and why its switch moves the instants
+was not found.

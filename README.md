@@ -32,34 +32,36 @@ for the first CK period of each word.
 
 ## Results
 
-Schematic figures with estimated wire loads; nothing is drawn yet. Unless a row says otherwise, each
-figure comes from one run of `.ci/run` in a clean clone of commit 6c0982b, whose circuits and
-benches this revision keeps (the bench named in each row, at each corner, with the row's mismatch
-samples). That run ended in SIGNOFF FAIL only because `skew_top_floor`, then still on the pending
-list, was met; the row has left the list since.
+Transistor figures, with the capacitor arrays and the sampler extracted from their drawn layouts and
+every other block on its schematic with estimated wire loads. Unless a row says otherwise, each
+figure comes from one run of `.ci/run` in a clean clone of commit @CI@ (the bench named in each
+row, at each corner, with the row's mismatch samples).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Every word against the ideal transfer (function) | 2 LSB | 0.517 LSB | 0.519 LSB | 0.539 LSB | ramp, spare 0 |
-| Each channel against its own line (ramp_linearity) | 1 LSB | 0.482 LSB | 0.483 LSB | 0.481 LSB | ramp, spare 0 and 1 |
-| Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 2.19 ps | 3.10 ps | 2.17 ps | skew |
-| Comparator offset sigma (offset_sigma), worse end, 30 samples | 8 mV | 3.77 mV | 3.44 mV | 4.95 mV | offset |
-| Settling of a full-scale step (settling) | 0.25 LSB | 4.1e-6 LSB | 7.2e-5 LSB | 8.9e-4 LSB | settle |
-| Power at 100 MS/s, spare off (power) | 1.0 mW | 0.601 mW | | | power |
-| Lowest top plate, step and skew benches | -0.02 V | -0.016 V | -0.017 V | -0.018 V | settle, skew |
-| Lowest star voltage (star_floor), 8 samples | -0.05 V | -0.064 V | -0.062 V | -0.065 V | skew |
-| Sampling pedestal, worst of settle and skew | 50 mV | 8.5 mV | 7.6 mV | 12.1 mV | settle, skew |
-| Ramp driver headroom, over-range input | 0 V | -0.113 V | -0.164 V | -0.097 V | rampdrv |
-| Ramp driver release | 0.3 ns | 0.181 ns | 0.255 ns | 0.155 ns | rampdrv |
-| Comparator headroom, over-range input | 0 V | | | -0.063 V | cmpstress |
+| Every word against the ideal transfer (function) | 2 LSB | @F_TT@ LSB | @F_SS@ LSB | @F_FF@ LSB | ramp, spare 0 |
+| Each channel against its own line (ramp_linearity) | 1 LSB | @L_TT@ LSB | @L_SS@ LSB | @L_FF@ LSB | ramp, spare 0 and 1 |
+| Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | @S_TT@ ps | @S_SS@ ps | @S_FF@ ps | skew |
+| Comparator offset sigma (offset_sigma), worse end, 30 samples | 8 mV | @O_TT@ mV | @O_SS@ mV | @O_FF@ mV | offset |
+| Settling of a full-scale step (settling) | 0.25 LSB | @T_TT@ LSB | @T_SS@ LSB | @T_FF@ LSB | settle |
+| Power at 100 MS/s, spare off (power) | 1.0 mW | @P_TT@ mW | | | power |
+| Lowest top plate, step bench | -0.02 V | @TF_TT@ V | @TF_SS@ V | @TF_FF@ V | settle |
+| Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | @TS_TT@ V | @TS_SS@ V | @TS_FF@ V | skew |
+| Lowest star voltage (star_floor), 8 samples | -0.05 V | @ST_TT@ V | @ST_SS@ V | @ST_FF@ V | skew |
+| Sampling pedestal, worst of settle and skew | 50 mV | @PD_TT@ mV | @PD_SS@ mV | @PD_FF@ mV | settle, skew |
+| Ramp driver headroom, over-range input | 0 V | @RH_TT@ V | @RH_SS@ V | @RH_FF@ V | rampdrv |
+| Ramp driver release | 0.3 ns | @RR_TT@ ns | @RR_SS@ ns | @RR_FF@ ns | rampdrv |
+| Comparator headroom, over-range input | 0 V | | | @CH_FF@ V | cmpstress |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
+| Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | @W_TT@ LSB | @W_SS@ LSB | @W_FF@ LSB | carray |
+| Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | @SP_TT@ ps | @SP_SS@ ps | @SP_FF@ ps | sampler |
 | Model SNDR, agreement, flow slack | 27 dB, 1.5 dB, 0 ns | not built | | | |
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
-Each channel is held to the line of least largest error. What the sign-off does not meet yet is
-listed in `signoff/pending`, which CI prints, each row with its best figure and the attempts made in
-`doc/failures.rst`.
+Each channel is held to the line of least largest error. The drawn cells are described in
+`doc/layout.rst`. What the sign-off does not meet yet is listed in `signoff/pending`, which CI
+prints, each row with its best figure and the attempts made in `doc/failures.rst`.
 
 ### Sine record
 
@@ -80,9 +82,9 @@ record are 0.33 LSB (channel 2, sample 2).
 `make crossed` runs the settle, rampdrv, offset, cmpstress and skew benches at eight crossings that
 the locked corners leave out, with two mismatch samples each: ss at 1.32 V and -40 C, ss at 1.08 V
 and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, ss at 1.08 V and -40 C with best-case
-passives, ff at 1.32 V and 125 C with worst-case passives, and sf and fs at 1.08 V and -40 C. In the
-run of this revision every row holds there as at the locked corners, except the three that are open
-anyway: star_floor reads -0.071 V at ff and -40 C, rampdrv_headroom -0.161 V and
+passives, ff at 1.32 V and 125 C with worst-case passives, and sf and fs at 1.08 V and -40 C. In its
+last run, made on the schematics before the array and the sampler were drawn, every row held there
+as at the locked corners, except three that are open anyway: star_floor reads -0.071 V at ff and -40 C, rampdrv_headroom -0.161 V and
 comparator_overrange_headroom -0.159 V at ss and -40 C with best-case passives. One of the two
 mismatch samples of the comparator stress bench at ss, 1.32 V and -40 C stopped with 'timestep too
 small'. The crossings are listed in `signoff/pending` (key `crossed_corners`).
@@ -136,20 +138,26 @@ machine's cores). Their results go to `build/sine` and `build/crossed`.
 ## Run times
 
 Wall time of each ngspice run (one thread each, eight at a time on this machine's 8 cores) in the
-CI run of commit 6c0982b named above, against the plan's budgets:
+clean-clone CI run of commit @CI@ named above, against the plan's budgets. The previous CI run on
+the schematics, on another machine of the same kind, is given beside it, because the same CI has
+run up to twice as long there. Each bench's time limit in `signoff/nesta.toml` is twice the longer
+of the two.
 
-| Run | Measured | Budget |
-|---|---|---|
-| ramp, whole converter, 1.36 us | 1,355 to 1,385 s a run (23 min), 26,500 to 29,000 time points | 15 min |
-| power, 160 ns with the logic as transistors | 549 s (9 min) | 10 min |
-| skew, one sample (one run of ten slots) | 252 to 351 s, median 272 s | 4.5 min |
-| offset, one sample, both ends | 42 to 66 s, median 53 s | 0.5 min |
-| settle, rampdrv, cmpstress, one corner | 99 s, 10 s, 15 s | |
-| CI, every configuration | 3,187 s (53 min), with a two-run sine record sharing the machine for its first 19 minutes | 45 min, aiming at 30 |
+| Run | Measured | Previous machine | Budget |
+|---|---|---|---|
+| ramp, whole converter, 1.36 us | @RAMP@ | 1,355 to 1,385 s (commit 6c0982b) | 15 min |
+| power, 160 ns with the logic as transistors | @POWER@ | 549 s | 10 min |
+| skew, one sample (one run of ten slots) | @SKEW@ | 252 to 351 s | 4.5 min |
+| offset, one sample, both ends | @OFFSET@ | 42 to 66 s, a longer search | 0.5 min |
+| settle, rampdrv, cmpstress, one corner | @SHORT@ | 99 s, 10 s, 15 s | |
+| carray and sampler benches, one sample | @CELLS@ | | |
+| CI, every configuration | @CITIME@ | 3,187 to 3,570 s | 45 min, aiming at 30 |
 
 The ramp deck sets `xtrtol=7` and KLU. On one ramp run at tt, side by side with seven other runs,
 they took the transient analysis from 2,285 s and 54,542 time points to 1,350 s and 27,044 time
 points, with the same 128 codes and channels; the figures moved from 0.51661 to 0.51668 LSB
-(function) and from 0.48215 to 0.48217 LSB (ramp_linearity), well inside their resolution. The
-whole converter has about 880 MOS devices against the plan's 600, and the ramp runs, the long
-offset list and the power run that starts last set CI's time.
+(function) and from 0.48215 to 0.48217 LSB (ramp_linearity), well inside their resolution. A
+0.25 ns largest step in place of 0.1 ns then gave 24,767 time points against 28,305, with the same
+words (0.51661 and 0.48214 LSB, two runs at tt side by side). The skew deck sets KLU, which gave
+the same figures in 8 samples at tt with 8% less time. The offset search takes a coarse ramp of 12
+strobes and a fine ramp of 16 (24 and 32 before); offset_sigma at tt moved from 3.766 to 3.779 mV.
