@@ -7,8 +7,8 @@ nesta comparator offset, ramp search at the first and last decisions' common mod
 * reset to these levels with the preamplifier off, as after sampling, so its turn-on kick
 * comes on top as it does in the channel (cm_first_v and cm_last_v).
 .param incm_min=0.55 incm_max=0.65
-.param k_tt=0.770 k_ss=0.744 k_ff=0.721
-.param ped_tt=0.0006 ped_ss=0.0164 ped_ff=0.0107
+.param k_tt=0.747 k_ss=0.694 k_ff=0.709
+.param ped_tt=0.0099 ped_ss=0.0361 ped_ff=0.0152
 .param cm_first={max(max(k_tt*(vref-incm_min)+ped_tt, k_ss*(vref-incm_min)+ped_ss), k_ff*(vref-incm_min)+ped_ff)}
 .param cm_last={min(min(k_tt*(vref-incm_max-vref*14/64)+ped_tt, k_ss*(vref-incm_max-vref*14/64)+ped_ss),
 + k_ff*(vref-incm_max-vref*14/64)+ped_ff)}
