@@ -247,4 +247,5 @@ because in the CI run of commit 4301dc8 it moved every skew sample at tt by abou
 worst against 5 ps). One skew sample at tt (sample 1) read 6.12 ps with only the 8-unit pair
 widened and 4.19 ps with only the smaller ones, against 4.41 ps with neither. The skew bench
 measures each channel's gain by a step of this 8-unit weight, and why its switch moves the instants
-was not found.
+was not found. The wider switches raise the settle bench's pedestal at ss_cold from 16 to 36 mV
+(bound 50 mV) and lower its top-plate gain there from 0.74 to 0.69.

@@ -52,12 +52,12 @@ strap over each column (33.9 by 1.64 um, 0.37 ohm at 18 mohm a square) and a bar
 The row ``carray_weight_error`` holds the largest bit-weight error of the extracted array, each
 weight normalised to its side's total, to 0.1 LSB, so that the mid-scale step (twice the error of
 the 16-unit weight) stays within 0.2 LSB. It reads 0.021 LSB at tt without mismatch
-(``signoff sim signoff/nesta_carray.toml carray --corner tt --samples 0``) and @W@ over 8 samples
-at tt, ss_cold and ff_hot in the CI run of commit @CI@.
+(``signoff sim signoff/nesta_carray.toml carray --corner tt --samples 0``) and at most 0.041, 0.040 and 0.043 LSB over 8 samples
+at tt, ss_cold and ff_hot in the CI run of commit 6902256.
 
 The tracks' wiring, 40 to 85 fF on each bottom plate, is several times the smaller weights' own
-capacitance, and the reference switches of ``nesta_dacsw`` are sized for it (``doc/failures.rst``,
-'Bottom plates slow behind their track wiring').
+capacitance, and the reference switches of ``nesta_dacsw`` are sized for it (see 'Bottom plates
+slow behind their track wiring' among the design failures).
 
 Sampling network
 ----------------
@@ -92,8 +92,8 @@ half of the delay from G to the fall of its S_T gate.
 
 The row ``sampler_spread`` holds the spread of the five slices' sampling instants, with equal
 160 fF loads and each S_T opened by ``nesta_sampctl`` as in the converter, to 2.5 ps (the skew
-budget's layout asymmetry and track-bandwidth mismatch). It reads @SP@ over 8 samples at tt,
-ss_cold and ff_hot in the CI run of commit @CI@. The coupling of 5 fF between each top plate and the star, mostly between the S_T fingers, still
+budget's layout asymmetry and track-bandwidth mismatch). It reads at most 1.09, 1.61 and 1.10 ps over 8 samples at tt,
+ss_cold and ff_hot in the CI run of commit 6902256. The coupling of 5 fF between each top plate and the star, mostly between the S_T fingers, still
 sets channels 0 and 4 of the whole converter 2.0 to 2.8 ps ahead of the others at tt without
 mismatch (``signoff sim signoff/nesta.toml skew --corner tt --samples 0`` on commit efa2f99),
 against the 1 ps that the skew budget gives the layout.

@@ -34,32 +34,35 @@ for the first CK period of each word.
 
 Transistor figures, with the capacitor arrays and the sampler extracted from their drawn layouts and
 every other block on its schematic with estimated wire loads. Unless a row says otherwise, each
-figure comes from one run of `.ci/run` in a clean clone of commit @CI@ (the bench named in each
+figure comes from one run of `.ci/run` in a clean clone of commit 6902256 (the bench named in each
 row, at each corner, with the row's mismatch samples).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Every word against the ideal transfer (function) | 2 LSB | @F_TT@ LSB | @F_SS@ LSB | @F_FF@ LSB | ramp, spare 0 |
-| Each channel against its own line (ramp_linearity) | 1 LSB | @L_TT@ LSB | @L_SS@ LSB | @L_FF@ LSB | ramp, spare 0 and 1 |
-| Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | @S_TT@ ps | @S_SS@ ps | @S_FF@ ps | skew |
-| Comparator offset sigma (offset_sigma), worse end, 30 samples | 8 mV | @O_TT@ mV | @O_SS@ mV | @O_FF@ mV | offset |
-| Settling of a full-scale step (settling) | 0.25 LSB | @T_TT@ LSB | @T_SS@ LSB | @T_FF@ LSB | settle |
-| Power at 100 MS/s, spare off (power) | 1.0 mW | @P_TT@ mW | | | power |
-| Lowest top plate, step bench | -0.02 V | @TF_TT@ V | @TF_SS@ V | @TF_FF@ V | settle |
-| Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | @TS_TT@ V | @TS_SS@ V | @TS_FF@ V | skew |
-| Lowest star voltage (star_floor), 8 samples | -0.05 V | @ST_TT@ V | @ST_SS@ V | @ST_FF@ V | skew |
-| Sampling pedestal, worst of settle and skew | 50 mV | @PD_TT@ mV | @PD_SS@ mV | @PD_FF@ mV | settle, skew |
-| Ramp driver headroom, over-range input | 0 V | @RH_TT@ V | @RH_SS@ V | @RH_FF@ V | rampdrv |
-| Ramp driver release | 0.3 ns | @RR_TT@ ns | @RR_SS@ ns | @RR_FF@ ns | rampdrv |
-| Comparator headroom, over-range input | 0 V | | | @CH_FF@ V | cmpstress |
+| Every word against the ideal transfer (function) | 2 LSB | 0.728 LSB | 1.129 LSB | 0.539 LSB | ramp, spare 0 |
+| Each channel against its own line (ramp_linearity) | 1 LSB | 0.500 LSB | 0.500 LSB | 0.481 LSB | ramp, spare 0 and 1 |
+| Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 4.19 ps | 4.71 ps | 1.74 ps | skew |
+| Comparator offset sigma (offset_sigma), worse end, 30 samples | 8 mV | 3.76 mV | 3.39 mV | 4.98 mV | offset |
+| Settling of a full-scale step (settling) | 0.25 LSB | 8.4e-4 LSB | 6.9e-5 LSB | 4.6e-4 LSB | settle |
+| Power at 100 MS/s, spare off (power) | 1.0 mW | 0.642 mW | | | power |
+| Lowest top plate, step bench | -0.02 V | -0.016 V | -0.015 V | -0.017 V | settle |
+| Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | -0.022 V | -0.025 V | -0.019 V | skew |
+| Lowest star voltage (star_floor), 8 samples | -0.05 V | -0.048 V | -0.035 V | -0.052 V | skew |
+| Sampling pedestal, worst of settle and skew | 50 mV | 9.9 mV | 36.1 mV | 15.2 mV | settle, skew |
+| Ramp driver headroom, over-range input | 0 V | -0.113 V | -0.163 V | -0.097 V | rampdrv |
+| Ramp driver release | 0.3 ns | 0.187 ns | 0.260 ns | 0.162 ns | rampdrv |
+| Comparator headroom, over-range input | 0 V | | | -0.063 V | cmpstress |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
-| Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | @W_TT@ LSB | @W_SS@ LSB | @W_FF@ LSB | carray |
-| Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | @SP_TT@ ps | @SP_SS@ ps | @SP_FF@ ps | sampler |
+| Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | 0.041 LSB | 0.040 LSB | 0.043 LSB | carray |
+| Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.09 ps | 1.61 ps | 1.10 ps | sampler |
 | Model SNDR, agreement, flow slack | 27 dB, 1.5 dB, 0 ns | not built | | | |
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
-Each channel is held to the line of least largest error. The drawn cells are described in
+Each channel is held to the line of least largest error. At ss_cold the words at the 8-unit
+weight's transitions (7 to 8 and 23 to 24) sit up to 0.63 LSB beyond quantization, because that
+weight's reference switch is slow behind its track wiring, and widening it moved the sampling
+instants ('Bottom plates slow behind their track wiring' in `doc/failures.rst`). The drawn cells are described in
 `doc/layout.rst`. What the sign-off does not meet yet is listed in `signoff/pending`, which CI
 prints, each row with its best figure and the attempts made in `doc/failures.rst`.
 
@@ -71,11 +74,11 @@ record outside CI, at ff_hot with two mismatch samples:
 
 | Run | Sample 1 | Sample 2 |
 |---|---|---|
-| `make sine` on this revision | 29.38 dB | 30.72 dB |
+| `make sine` on the schematics, before the array and the sampler were drawn (commit a176d3c) | 29.38 dB | 30.72 dB |
 | the same bench before the comparator was reworked | 26.95 dB | 27.95 dB |
 
-An ideal quantizer on the same input reads 31.0 dB. The largest channel offsets in this revision's
-record are 0.33 LSB (channel 2, sample 2).
+An ideal quantizer on the same input reads 31.0 dB. The largest channel offsets in the record of
+commit a176d3c are 0.33 LSB (channel 2, sample 2). The record has not been run on the drawn core.
 
 ### Crossed corners
 
@@ -113,7 +116,7 @@ bash .ci/run                         # the tests: build, script and logic tests,
 
 `make convert` builds the logic and the two drawn cells, runs the whole converter from power-up in
 ngspice with the logic co-simulated through d_cosim and Verilator and the drawn cells extracted, and
-prints each word with its sampling time, input, ideal code and channel. It takes about 15 to 22
+prints each word with its sampling time, input, ideal code and channel. It takes about 10 to 23
 minutes of one thread. `make layout` alone draws the array and the sampler into `build/layout/`
 (Magic, a few seconds), and `make layout-png` redraws their pictures in `doc/` (KLayout's Python
 module, `PYTHON_EXE`).
@@ -138,20 +141,20 @@ machine's cores). Their results go to `build/sine` and `build/crossed`.
 ## Run times
 
 Wall time of each ngspice run (one thread each, eight at a time on this machine's 8 cores) in the
-clean-clone CI run of commit @CI@ named above, against the plan's budgets. The previous CI run on
+clean-clone CI run of commit 6902256 named above, against the plan's budgets. The previous CI run on
 the schematics, on another machine of the same kind, is given beside it, because the same CI has
 run up to twice as long there. Each bench's time limit in `signoff/nesta.toml` is twice the longer
 of the two.
 
 | Run | Measured | Previous machine | Budget |
 |---|---|---|---|
-| ramp, whole converter, 1.36 us | @RAMP@ | 1,355 to 1,385 s (commit 6c0982b) | 15 min |
-| power, 160 ns with the logic as transistors | @POWER@ | 549 s | 10 min |
-| skew, one sample (one run of ten slots) | @SKEW@ | 252 to 351 s | 4.5 min |
-| offset, one sample, both ends | @OFFSET@ | 42 to 66 s, a longer search | 0.5 min |
-| settle, rampdrv, cmpstress, one corner | @SHORT@ | 99 s, 10 s, 15 s | |
-| carray and sampler benches, one sample | @CELLS@ | | |
-| CI, every configuration | @CITIME@ | 3,187 to 3,570 s | 45 min, aiming at 30 |
+| ramp, whole converter, 1.36 us | 784 to 805 s, median 791 s | 1,355 to 1,385 s (commit 6c0982b) | 15 min |
+| power, 160 ns with the logic as transistors | 451 s | 549 s | 10 min |
+| skew, one sample (one run of ten slots) | 173 to 195 s, median 181 s | 252 to 351 s | 4.5 min |
+| offset, one sample, both ends | 21 to 27 s, median 23 s | 42 to 66 s, a longer search | 0.5 min |
+| settle, rampdrv, cmpstress, one corner | settle 62 to 70 s, median 69 s; rampdrv 6 to 7 s, median 7 s; cmpstress 11 s | 99 s, 10 s, 15 s | |
+| carray and sampler benches, one sample | carray 0 to 1 s, median 0 s; sampler 33 to 42 s, median 35 s | | |
+| CI, every configuration | 2,076 s (35 min) | 3,187 to 3,570 s | 45 min, aiming at 30 |
 
 The ramp deck sets `xtrtol=7` and KLU. On one ramp run at tt, side by side with seven other runs,
 they took the transient analysis from 2,285 s and 54,542 time points to 1,350 s and 27,044 time
