@@ -16,6 +16,8 @@ set hub_y 2.0
 set axis_half 0.5
 set gap 0.5
 set finger_pitch 0.51
+# the top-plate dummy sits this far left of S_T, so that its strips are 1 um from the star strip
+set dummy_dx 1.8
 
 set takeoff(0) [expr {$hub_y + 0.2 + $branch_width / 2}]
 set takeoff(1) [expr {$takeoff(0) + $branch_width + $gap}]
@@ -72,15 +74,16 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# the kit's nmos with its origin at (x, y); flipped puts the gate contacts at the bottom
-proc device {name width fingers x y flipped} {
+# the kit's nmos with its origin at (x, y); flipped puts the gate contacts at the bottom;
+# args are further generator parameters
+proc device {name width fingers x y flipped args} {
     global side
     if {$side < 0} {
         set flipped [expr {!$flipped}]
     }
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_lv_nmos $name -spice w $width l 0.13 nf $fingers \
-        conn_gates 1 topc 1 botc 0
+        conn_gates 1 topc 1 botc 0 {*}$args
     select cell $name
     if {$flipped} {
         upsidedown
@@ -104,14 +107,20 @@ proc strip_span {width flipped} {
 
 # one side of a slice, from its star entry at (x, y)
 proc slice {k x y} {
-    global side finger_pitch
+    global side finger_pitch dummy_dx
 
-    # S_T, its half-size dummy on the left, S_TP on the right
+    # S_T, its half-size dummy on the left, S_TP on the right.
+    # The generator covers every strip end to end with Via1 and Metal2, which put the star's and
+    # the top plate's Metal2 side by side along the whole finger (5.0 fF between them, 4.6 fF of it
+    # inside S_T). S_T's star strips keep them on their lower half and its top-plate strip on its
+    # upper half only, where each net's Via2 lands, and the dummy stands 1 um off the star strip:
+    # 2.4 fF, the Metal1 strips alone.
     set name [expr {$side > 0 ? "p" : "n"}]
     set y_st [expr {$y + 2.6}]
     set y_tp [expr {$y + 4.6}]
-    device xt${name}$k 10 2 $x $y_st 0
-    device xc${name}$k 5 1 [expr {$x - 1.3}] $y_st 0
+    set xd [expr {$x - $dummy_dx}]
+    device xt${name}$k 10 2 $x $y_st 0 viadrn +50 viasrc -50
+    device xc${name}$k 5 1 $xd $y_st 0 viadrn -50 viasrc -50
     device xr${name}$k 1 1 [expr {$x + 1.3}] $y_tp 0
     lassign [strip_span 5 0] low high
 
@@ -122,12 +131,12 @@ proc slice {k x y} {
             [expr {$x + $dx + 0.1}] [expr {$y + 2.5}]
     }
 
-    # top-plate band, 2.8 um by 2.05 um of Metal3 (0.12 ohm end to end): the shared S_T strip,
+    # top-plate band, 3.3 um by 2.05 um of Metal3 (0.14 ohm end to end): the shared S_T strip,
     # both dummy strips and the S_TP drain
-    rect m3 [expr {$x - 1.655}] [expr {$y + 2.8}] [expr {$x + 1.145}] [expr {$y + 4.85}]
-    foreach dx {0 -1.555 -1.045} {
-        via via2 [expr {$x + $dx - 0.1}] [expr {$y + 2.85}] \
-            [expr {$x + $dx + 0.1}] [expr {$y_st + $high - 0.05}]
+    rect m3 [expr {$xd - 0.355}] [expr {$y + 2.8}] [expr {$x + 1.145}] [expr {$y + 4.85}]
+    foreach sx [list $x [expr {$xd - 0.255}] [expr {$xd + 0.255}]] {
+        via via2 [expr {$sx - 0.1}] [expr {$y + 2.85}] \
+            [expr {$sx + 0.1}] [expr {$y_st + $high - 0.05}]
     }
     lassign [strip_span 1 0] tp_low tp_high
     via via2 [expr {$x + 0.945}] [expr {$y_tp + $tp_low + 0.05}] \
@@ -154,7 +163,7 @@ proc slice {k x y} {
     rect m3 [expr {$x - 0.305}] [expr {$y + 5.125}] [expr {$x + 0.305}] [expr {$y + 6.35}]
     rect m3 [expr {$x - 3.35}] [expr {$y + 6.05}] [expr {$x + 0.305}] [expr {$y + 6.35}]
     # the single-finger gate contacts are below the Metal2 minimum area, so they are lengthened
-    foreach {dx stub top} {-1.3 -1.85 5.8 1.3 1.4 6.9} {
+    foreach {dx stub top} [list -$dummy_dx [expr {-$dummy_dx - 0.55}] 5.8 1.3 1.4 6.9] {
         rect m2 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + 5.85}]
         via via2 [expr {$x + $dx - 0.1}] [expr {$y + 5.125}] [expr {$x + $dx + 0.1}] \
             [expr {$y + 5.325}] 0 0 0 0.045
@@ -163,7 +172,7 @@ proc slice {k x y} {
         rect m3 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + $top}]
     }
     # one Metal3 piece for STB, because its via beside the dummy's gate stub left a 0.15 um notch
-    rect m3 [expr {$x - 1.85}] [expr {$y + 5.08}] [expr {$x - 1.2}] [expr {$y + 5.8}]
+    rect m3 [expr {$xd - 0.55}] [expr {$y + 5.08}] [expr {$xd + 0.1}] [expr {$y + 5.8}]
     rect m3 [expr {$x - 2.6}] [expr {$y + 6.6}] [expr {$x + 1.4}] [expr {$y + 6.9}]
 
     # gate lines on Metal5 over a VSS shield on Metal4
