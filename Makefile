@@ -7,7 +7,7 @@ BUILD     := build/logic
 RTL       := $(wildcard rtl/*.sv)
 LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
-.PHONY: all clean test test-scripts test-logic logic-figures convert crossed sine layout layout-png
+.PHONY: all clean test test-scripts test-logic logic-figures convert crossed star sine layout layout-png
 
 LAYOUTS := build/layout/nesta_carray.gds build/layout/nesta_sampler.gds
 
@@ -160,6 +160,10 @@ CROSSINGS := ss_cold_high,ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs,sf_co
 crossed: all
 	signoff sim tests/cases/crossed.toml settle rampdrv offset cmpstress skew --corner $(CROSSINGS) \
 		--samples 2 -j $$(nproc) --out build/crossed
+
+# the star's share of the sampled charge at the three corners, against the plan's budget
+star: all
+	signoff sim tests/cases/star.toml star --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/star
 
 # the whole converter on a -0.5 dBFS sine at 61/128 of the sample rate, two mismatch samples at ff_hot
 sine: all

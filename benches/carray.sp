@@ -5,30 +5,24 @@ nesta carray: bit weights and top-plate gain of the extracted p and n arrays
 .param rsource=100
 
 VDD vdd 0 {vdd}
-VP5 sp5 0 pwl(0 0 1n 0 1.05n {vdd})
-VP4 sp4 0 pwl(0 0 2n 0 2.05n {vdd})
-VP3 sp3 0 pwl(0 0 3n 0 3.05n {vdd})
-VP2 sp2 0 pwl(0 0 4n 0 4.05n {vdd})
-VP1 sp1 0 pwl(0 0 5n 0 5.05n {vdd})
-VP0 sp0 0 pwl(0 0 6n 0 6.05n {vdd})
-VN5 sn5 0 pwl(0 0 7n 0 7.05n {vdd})
-VN4 sn4 0 pwl(0 0 8n 0 8.05n {vdd})
-VN3 sn3 0 pwl(0 0 9n 0 9.05n {vdd})
-VN2 sn2 0 pwl(0 0 10n 0 10.05n {vdd})
-VN1 sn1 0 pwl(0 0 11n 0 11.05n {vdd})
-VN0 sn0 0 pwl(0 0 12n 0 12.05n {vdd})
-RP5 sp5 bp5 {rsource}
-RP4 sp4 bp4 {rsource}
-RP3 sp3 bp3 {rsource}
-RP2 sp2 bp2 {rsource}
-RP1 sp1 bp1 {rsource}
-RP0 sp0 bp0 {rsource}
-RN5 sn5 bn5 {rsource}
-RN4 sn4 bn4 {rsource}
-RN3 sn3 bn3 {rsource}
-RN2 sn2 bn2 {rsource}
-RN1 sn1 bn1 {rsource}
-RN0 sn0 bn0 {rsource}
+
+* one bottom plate's step at a given time
+.subckt carray_step out params: at=0
+VS s 0 pwl(0 0 {at} 0 {at+50p} {vdd})
+RS s out {rsource}
+.ends
+XP5 bp5 carray_step at=1n
+XP4 bp4 carray_step at=2n
+XP3 bp3 carray_step at=3n
+XP2 bp2 carray_step at=4n
+XP1 bp1 carray_step at=5n
+XP0 bp0 carray_step at=6n
+XN5 bn5 carray_step at=7n
+XN4 bn4 carray_step at=8n
+XN3 bn3 carray_step at=9n
+XN2 bn2 carray_step at=10n
+XN1 bn1 carray_step at=11n
+XN0 bn0 carray_step at=12n
 
 * a teraohm gives the floating top plates a DC level and no droop in 13 ns
 RTP topp 0 1T

@@ -31,13 +31,8 @@ XR4 r3 out sampler_ramp edge={first+4*slot} side={side}
 XINP srcp sampler_input side=1
 XINN srcn sampler_input side=-1
 
-* G low for 0.75 ns at each slot edge
-.param fall0={first} fall1={first+slot} fall2={first+2*slot} fall3={first+3*slot} fall4={first+4*slot}
-VG gs 0 pwl(0 {vdd} {fall0-25p} {vdd} {fall0+25p} 0 {fall0+0.7n} 0 {fall0+0.75n} {vdd}
-+ {fall1-25p} {vdd} {fall1+25p} 0 {fall1+0.7n} 0 {fall1+0.75n} {vdd}
-+ {fall2-25p} {vdd} {fall2+25p} 0 {fall2+0.7n} 0 {fall2+0.75n} {vdd}
-+ {fall3-25p} {vdd} {fall3+25p} 0 {fall3+0.7n} 0 {fall3+0.75n} {vdd}
-+ {fall4-25p} {vdd} {fall4+25p} 0 {fall4+0.7n} 0 {fall4+0.75n} {vdd})
+* G low for 0.75 ns at each slot edge, 50 ps edges centred on first + k slot
+VG gs 0 pulse({vdd} 0 {first-25p} 50p 50p {0.7n-25p} {slot})
 XBG gs gn vdd 0 bench_buffer
 XDG gn g vdd sampler_gdrive
 
@@ -77,11 +72,11 @@ XCP tp bp cap_cmim w=10.33u l=10.33u
 XCN tn bn cap_cmim w=10.33u l=10.33u
 .ends
 .model sampler_input_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12
-XS0 trk0 top0 pre0 tp0 tn0 srcp srcn vdd sampler_slot edge={fall0}
-XS1 trk1 top1 pre1 tp1 tn1 srcp srcn vdd sampler_slot edge={fall1}
-XS2 trk2 top2 pre2 tp2 tn2 srcp srcn vdd sampler_slot edge={fall2}
-XS3 trk3 top3 pre3 tp3 tn3 srcp srcn vdd sampler_slot edge={fall3}
-XS4 trk4 top4 pre4 tp4 tn4 srcp srcn vdd sampler_slot edge={fall4}
+XS0 trk0 top0 pre0 tp0 tn0 srcp srcn vdd sampler_slot edge={first}
+XS1 trk1 top1 pre1 tp1 tn1 srcp srcn vdd sampler_slot edge={first+slot}
+XS2 trk2 top2 pre2 tp2 tn2 srcp srcn vdd sampler_slot edge={first+2*slot}
+XS3 trk3 top3 pre3 tp3 tn3 srcp srcn vdd sampler_slot edge={first+3*slot}
+XS4 trk4 top4 pre4 tp4 tn4 srcp srcn vdd sampler_slot edge={first+4*slot}
 
 XCTL g top4 top3 top2 top1 top0 trk4 trk3 trk2 trk1 trk0 rel4 rel3 rel2 rel1 rel0
 + st4 st3 st2 st1 st0 stb4 stb3 stb2 stb1 stb0 gd vdd 0 nesta_sampctl

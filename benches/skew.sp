@@ -37,12 +37,14 @@ RPH php phase 1k
 * one channel's sequence from its first sampling edge, repeated 50 ns later.
 * TRK stays high for 30 ns after the edge, so REL keeps S_B open and the reference drivers on
 * through both reads, and CONV stays low to keep the comparators quiet. DN_N3 takes the 8-unit
-* capacitor of the N array to VSS from 5 to 10 ns after the edge, between the two reads.
+* capacitor of the N array to VSS from 5.2 to 9 ns after the edge, between the two reads, so that
+* its plate has settled before the next channel's edge. Ending 0.2 ns after that edge, it moved
+* channel 0's instant by 0.45 ps at tt, because only channel 0's rising run has no step before it.
 .subckt skew_sequence trk top pre dn params: edge=0
 VTRK trks 0 pulse(0 {vdd} {edge-9.8n} 60p 60p 39.94n 50n)
 VTOP tops 0 pulse(0 {vdd} {edge-7.3n} 60p 60p 9.94n 50n)
 VPRE pres 0 pulse({vdd} 0 {edge-4.8n} 60p 60p 44.94n 50n)
-VDN dns 0 pulse(0 {vdd} {edge+5.2n} 60p 60p 4.94n 50n)
+VDN dns 0 pulse(0 {vdd} {edge+5.2n} 60p 60p 3.74n 50n)
 RTRK trks trk 1k
 RTOP tops top 1k
 RPRE pres pre 1k

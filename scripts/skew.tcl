@@ -7,7 +7,7 @@ namespace eval skew {
     # reads after the G edge, before the DN step and before its end; with G under 0.5 ns behind CK
     # both fall at the same clock phase, ahead of the next CK rising edge
     variable read_delay 4.4e-9
-    variable step_delay 9.4e-9
+    variable step_delay 8.2e-9
     variable step_units 8
     variable array_units 32
 }
