@@ -24,15 +24,15 @@ XMSBP1 INP BOOTP BP1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28
 XMSBP0 INP BOOTP BP0 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * P side reference switches
-* The drawn array puts 40 to 85 fF of track wiring on every bottom plate, so the switches of the
-* 4-unit and smaller weights are 1.2 um, sized for that wiring rather than for their units.
+* The drawn array puts 40 to 85 fF of track wiring on every bottom plate, so these are sized for
+* that wiring rather than for their units (1.2 um up to the 4-unit weight, 2.4 um for the 8-unit).
 * the PMOS wells sit on VDD because the bottom plates follow the input up to VDD while tracking
 XMRFP5 BP5 ENB VREFP VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMRFP0 BP0 ENB VREFP VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMREP4 RPP4 ENB VREFP VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMRDP4 BP4 DN_P3 RPP4 VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMGDP4 BP4 DN_P3 GNP4 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMGEP4 GNP4 EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMREP4 RPP4 ENB VREFP VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMRDP4 BP4 DN_P3 RPP4 VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMGDP4 BP4 DN_P3 GNP4 VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMGEP4 GNP4 EN VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMREP3 RPP3 ENB VREFP VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMRDP3 BP3 DN_P2 RPP3 VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMGDP3 BP3 DN_P2 GNP3 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -55,15 +55,15 @@ XMSBN1 INN BOOTN BN1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28
 XMSBN0 INN BOOTN BN0 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * N side reference switches
-* The drawn array puts 40 to 85 fF of track wiring on every bottom plate, so the switches of the
-* 4-unit and smaller weights are 1.2 um, sized for that wiring rather than for their units.
+* The drawn array puts 40 to 85 fF of track wiring on every bottom plate, so these are sized for
+* that wiring rather than for their units (1.2 um up to the 4-unit weight, 2.4 um for the 8-unit).
 * the PMOS wells sit on VDD because the bottom plates follow the input up to VDD while tracking
 XMRFN5 BN5 ENB VREFP VDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMRFN0 BN0 ENB VREFP VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMREN4 RPN4 ENB VREFP VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMRDN4 BN4 DN_N3 RPN4 VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMGDN4 BN4 DN_N3 GNN4 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMGEN4 GNN4 EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMREN4 RPN4 ENB VREFP VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMRDN4 BN4 DN_N3 RPN4 VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMGDN4 BN4 DN_N3 GNN4 VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMGEN4 GNN4 EN VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMREN3 RPN3 ENB VREFP VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMRDN3 BN3 DN_N2 RPN3 VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMGDN3 BN3 DN_N2 GNN3 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
