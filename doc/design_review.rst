@@ -229,6 +229,8 @@ through the revised plan.
    * - 28
      - Extraction is capacitance only, so a narrow star branch would not show in the extracted skew.
      - medium
-     - Not built. The layout script is to draw star branches and top-plate connections wide and
-       state each one's resistance.
-     - layout script, not built; open in ``signoff/pending`` (key ``layout``)
+     - ``layout/nesta_sampler.tcl`` draws every star branch as one L of 11.25 by 2.5 um of Metal3
+       (0.40 ohm, 0.46 ohm at the high-resistance corner) and each top-plate connection as a
+       0.20 ohm Metal5 strap and a 0.14 ohm Metal3 band, each figure stated beside its wire.
+     - No run checks it: the extraction is capacitance only, so the resistances stand as the
+       script computes them from the drawn sizes and the kit's sheet resistance (88 mohm a square)

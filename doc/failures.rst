@@ -246,6 +246,70 @@ widened ramp_linearity read 0.50 LSB and function 1.13 LSB, and with the 8-unit 
 because in the CI run of commit 4301dc8 it moved every skew sample at tt by about 1.3 ps (5.69 ps
 worst against 5 ps). One skew sample at tt (sample 1) read 6.12 ps with only the 8-unit pair
 widened and 4.19 ps with only the smaller ones, against 4.41 ps with neither. The skew bench
-measures each channel's gain by a step of this 8-unit weight, and why its switch moves the instants
-was not found. The wider switches raise the settle bench's pedestal at ss_cold from 16 to 36 mV
-(bound 50 mV) and lower its top-plate gain there from 0.74 to 0.69.
+measures each channel's gain by a step of this 8-unit weight. The wider switches raise the settle
+bench's pedestal at ss_cold from 16 to 36 mV (bound 50 mV) and lower its top-plate gain there from
+0.74 to 0.69.
+
+The cause was the skew bench's step, which ended just after the next channel's edge (see 'Channels
+0 and 4 ahead through the star'). With the step ending before that edge, the 2.4 um 8-unit pair
+reads 0.49, 1.51 and 0.28 ps of spread at tt, ss_cold and ff_hot without mismatch, against 0.61,
+1.57 and 0.55 ps with the 1.2 um pair (commit 9859255 and the same with the wider pair), so the
+2.4 um pair is back.
+
+Channels 0 and 4 ahead through the star
+---------------------------------------
+In the whole converter without mismatch, channels 0 and 4 sampled 2.0 and 1.0 ps ahead of
+channels 1 to 3 at tt (``signoff sim signoff/nesta.toml skew --corner tt --samples 0`` on commit
+d1c60f3), against the 1 ps that the skew budget gives the layout. Each top plate had 5.0 fF of
+wiring to the star, 4.6 fF of it inside S_T: the kit's generator covers every source and drain
+strip end to end with Via1 and Metal2, so the star's and the top plate's Metal2 ran side by side
+along each finger, and the top-plate dummy stood one finger pitch from a star strip. The plan's
+budget for the star's share of the sampled charge (a at most 0.17) was missed as well. Three
+attempts, each read with the star bench (``make star``, a at tt) and the skew bench at tt without
+mismatch:
+
+- S_T with Via1 and Metal2 on its star strips' lower half and its top-plate strip's upper half
+  only, and the dummy 1 um off the star strip (kept): 2.4 fF from each top plate to the star, a
+  from 0.353 to 0.341, channels 0 and 4 1.15 and 0.53 ps ahead (spread 1.16 ps, from 2.04 ps);
+- star branches 1.5 um wide instead of 2.5 um (0.66 ohm each): a 0.330;
+- those branches and the Metal4 shield cut back to the gate lines, off the star band: a 0.322 and
+  a spread of 1.06 ps at tt, but the sampler bench's spread without mismatch rose from 0.13 to
+  0.71 ps at ss_cold, where slices 0 and 4 took 0.9 ps longer from G to their S_T edge.
+
+The second and third were taken back: a share 0.02 lower moves the instants' spread by under
+0.2 ps against the 7 ps spread of the S_T delays.
+
+Part of channel 0's lead was the skew bench's own. Its DN step, which measures each channel's gain
+between the two reads, ended 0.2 ns after the next channel's edge, so every channel but channel 0
+had a neighbour's bottom plate moving just after its edge in both runs, and channel 0 in its
+falling run only. With the step ending 1 ns before the next edge and the second read 8.2 ns after
+the edge (9.4 ns before), the same design reads channel 0 0.60 ps ahead at tt instead of 1.15 ps
+(commit 9859255); with the earlier step, 8-unit reference switches of 2.4 um moved channel 0 from
+1.15 to 2.0 ps ahead and left the others, which is how the wider switch moved the skew figure in
+'Bottom plates slow behind their track wiring'. In conversion, two channels' DN bits change at
+every sampling edge; the sine record takes that in. Of the 119 fF star, about 77 fF are the devices
+on it (five S_T sources of 10 um, S_G and its dummy), which alone give a = 0.25; the budget needs
+a star of at most 44 fF at ff_hot. The budget stays open in ``signoff/pending`` (key
+``star_share``) with a = 0.34, 0.33 and 0.36 at tt, ss_cold and ff_hot.
+
+Top-plate parasitic above the plan's 15%
+----------------------------------------
+The plan allows 15% of the array on each top plate, k at least 0.87: 23.5 fF on the array's
+157 fF. The star bench reads 215 to 246 fF on a tracking top plate, and the settle bench's top-plate
+gain k is 0.70 to 0.75. The comparator's input device (8 by 0.25 um, sized for the offset budget)
+read 24 fF at one input in an ac run of the comparator alone at 0.25 V with its tail on (tt,
+10 uA, a one-off deck), the sampler's devices and wiring 28 fF at its top-plate pin in the same
+kind of run, the array's own top-plate wiring is 8.9 fF and the route 5 fF. Three attempts, read
+with the settle bench at tt (``signoff sim signoff/nesta.toml settle --corner tt --samples 0``):
+
+- the sampler revision of 'Channels 0 and 4 ahead through the star' (kept): k from 0.747 to 0.754;
+- the comparator's input pair at 4 um instead of 8 um: k 0.773; its offset sigma would grow by
+  about 1.4 times with the smaller gate area (Pelgrom's law, not simulated), past the 4 mV budget
+  that ff_hot already misses;
+- the top-plate dummies at 2.5 um instead of 5 um, drawn and in the schematic: k 0.776 and a
+  pedestal of 1.8 mV, but the top plates fell to -29 mV (``settle_top_floor``, -20 mV).
+
+The second and third were taken back. The settle bench reads k from the step of the 8-unit weight,
+so its reference switch counts too: with that switch at 2.4 um again (commit 4f5047a), k is 0.762,
+0.785 and 0.723 at tt, ss_cold and ff_hot (0.701 at ss_cold with the 1.2 um switch). The budget
+stays open in ``signoff/pending`` (key ``top_plate_parasitic``) with these figures.

@@ -70,40 +70,64 @@ it, and G crosses the axis on Metal2. The five slices sit on a chevron 6 um apar
 star branch is one L of the same drawn length: 11.25 by 2.5 um of Metal3, 4.5 squares, 0.40 ohm at
 88 mohm a square (0.46 ohm at the high-resistance corner), and the hub adds about 0.1 ohm. Each
 top-plate pin sits on a 2 um Metal5 strap straight above its S_T (0.20 ohm), fed by a Metal3 band
-(0.12 ohm).
+(0.14 ohm).
 
 Every slice's gate lines (ST, PRE, STB) run on Metal5 from one height on the n side to the same
 height on the p side, whatever the height of the slice, over a Metal4 shield at VSS that is cut
 only where the slice's own gates come up. The loads on the gate lines matter because the floating
-star shares charge with the sampled top plate until its S_T opens, so each instant moves by about
-half of the delay from G to the fall of its S_T gate.
+star shares charge with the sampled top plate until its S_T opens, so each instant moves by a share
+of the delay from G to the fall of its S_T gate.
+
+Inside each slice, S_T's two fingers put a top-plate strip between two star strips. The kit's
+generator covers every strip end to end with Via1 and Metal2, so the two nets' Metal2 ran side by
+side along the whole finger, and the top-plate dummy stood at the finger pitch from a star strip:
+5.0 fF from each top plate to the star. S_T now has Via1 and Metal2 on its star strips' lower half
+and on its top-plate strip's upper half only, where each net's Via2 lands (the generator's
+``viadrn`` and ``viasrc`` coverage), and the dummy stands 1 um off the star strip. What is left,
+2.4 fF, is the Metal1 of the strips themselves.
 
 .. list-table::
    :header-rows: 1
 
-   * - Extracted (``signoff extract``)
+   * - Extracted (Magic, as ``signoff`` runs it)
      - Each
    * - star net (VSGP, VSGN) wiring
-     - 54.9 fF, 27.4 fF of it to VSS and 5.0 fF to each top plate
+     - 42.1 fF, 27.6 fF of it to VSS and 2.4 to 2.5 fF to each top plate
    * - top plate wiring
-     - 9.1 fF, 5.0 fF of it to the star
+     - 6.4 to 6.6 fF, 2.4 to 2.5 fF of it to the star
    * - ST, STB and PRE lines
-     - 17.1 to 17.2, 12.2 to 12.4 and 16.0 to 16.1 fF, at most 0.22 fF to the star
+     - 17.0, 12.2 to 12.3 and 16.0 to 16.1 fF, at most 0.39 fF to the star
 
 The row ``sampler_spread`` holds the spread of the five slices' sampling instants, with equal
 160 fF loads and each S_T opened by ``nesta_sampctl`` as in the converter, to 2.5 ps (the skew
-budget's layout asymmetry and track-bandwidth mismatch). It reads at most 1.09, 1.61 and 1.10 ps over 8 samples at tt,
-ss_cold and ff_hot in the CI run of commit 6902256. The coupling of 5 fF between each top plate and the star, mostly between the S_T fingers, still
-sets channels 0 and 4 of the whole converter 2.0 to 2.8 ps ahead of the others at tt without
-mismatch (``signoff sim signoff/nesta.toml skew --corner tt --samples 0`` on commit efa2f99),
-against the 1 ps that the skew budget gives the layout.
+budget's layout asymmetry and track-bandwidth mismatch). It reads at most 1.43 ps over 8 samples at
+each of tt, ss_cold and ff_hot (``signoff run signoff/nesta_sampler.toml`` on commit 9648d61; the
+CI figures are in the README).
+
+In the whole converter without mismatch (``signoff sim signoff/nesta.toml skew --samples 0``),
+channels 1 to 3 sample within 0.04 ps of each other, and the outer slices' channels 0 and 4 ahead
+of them: 0.36 and 0.48 ps at tt, 1.04 and 1.49 ps at ss_cold and 0.27 ps and none at ff_hot, after
+the revision above and the skew bench's step timing of 'Channels 0 and 4 ahead through the star'
+(commit 4f5047a). With the 5.0 fF coupling and the earlier bench, channel 0 was 2.0 ps ahead at tt
+(commit d1c60f3). The skew budget gives the layout 1 ps, which ss_cold misses; the sampler bench
+alone, with equal loads, reads 0.13 ps there.
+
+The star's share
+----------------
+
+The plan bounds the star's share of the sampled charge, a = C(star) / (C(star) + C(top plate)), to
+0.17, because an instant moves by a times the delay from G to its S_T edge. ``make star`` reads
+both capacitances at slice 0's top plate by a 100 MHz ac source (``benches/star.sp``). On commit
+9859255 the star is 119 to 120 fF and the top plate 215 to 246 fF, so a is 0.34 at tt, 0.33 at
+ss_cold and 0.36 at ff_hot. About 77 fF of the star is the devices on it: five S_T sources of
+10 um, S_G and its dummy, which alone give a = 0.25. The budget needs a star of at most 44 fF at ff_hot,
+which five 10 um S_T on one star cannot give; three attempts are in 'Channels 0 and 4 ahead through
+the star' among the design failures.
 
 Extraction
 ----------
 
-Magic merges the source and drain of a dummy whose terminals are one net, and the extracted
-netlist then gives one finger of each star dummy ``as=15.444p ps=126.6u``, the Metal1 area and
-perimeter of the star net, where 2.65 um2 of diffusion is drawn. The top-plate dummies get 4.0 um2
-where 1.7 um2 is drawn. The converter's benches simulate the netlist as extracted. On one skew
-sample at tt (sample 1, commit 153757e), the drawn values in place of these read 4.50 ps of spread
-against 4.41 ps as extracted.
+Magic gives each net's whole source and drain area and perimeter to one device terminal on that
+net and none to the others: one S_T finger carries the star's 15.4 um2 and 126.6 um
+(``ad=15.444p pd=126.6u``) and one dummy the top plate's 4.0 um2. The junction capacitance of the
+net is the same, so the converter's benches simulate the netlist as extracted.

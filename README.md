@@ -59,11 +59,9 @@ row, at each corner, with the row's mismatch samples).
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
-Each channel is held to the line of least largest error. At ss_cold the words at the 8-unit
-weight's transitions (7 to 8 and 23 to 24) sit up to 0.63 LSB beyond quantization, because that
-weight's reference switch is slow behind its track wiring, and widening it moved the sampling
-instants ('Bottom plates slow behind their track wiring' in `doc/failures.rst`). The drawn cells are described in
-`doc/layout.rst`. What the sign-off does not meet yet is listed in `signoff/pending`, which CI
+Each channel is held to the line of least largest error. The reference switches are sized for the
+drawn array's track wiring ('Bottom plates slow behind their track wiring' in `doc/failures.rst`).
+The drawn cells are described in `doc/layout.rst`. What the sign-off does not meet yet is listed in `signoff/pending`, which CI
 prints, each row with its best figure and the attempts made in `doc/failures.rst`.
 
 ### Sine record
@@ -74,23 +72,36 @@ record outside CI, at ff_hot with two mismatch samples:
 
 | Run | Sample 1 | Sample 2 |
 |---|---|---|
-| `make sine` on the schematics, before the array and the sampler were drawn (commit a176d3c) | 29.38 dB | 30.72 dB |
+| `make sine` with the drawn array and sampler extracted (commit 4f5047a) | 29.15 dB | 28.91 dB |
+| the same bench before the 8-unit reference switches were widened again (commit 9648d61) | 29.31 dB | 28.90 dB |
+| the same bench on the schematics, before the array and the sampler were drawn (commit a176d3c) | 29.38 dB | 30.72 dB |
 | the same bench before the comparator was reworked | 26.95 dB | 27.95 dB |
 
-An ideal quantizer on the same input reads 31.0 dB. The largest channel offsets in the record of
-commit a176d3c are 0.33 LSB (channel 2, sample 2). The record has not been run on the drawn core.
+An ideal quantizer on the same input reads 31.0 dB. The largest channel offset in the record of
+commit 4f5047a is 0.42 LSB (channel 2).
 
 ### Crossed corners
 
 `make crossed` runs the settle, rampdrv, offset, cmpstress and skew benches at eight crossings that
 the locked corners leave out, with two mismatch samples each: ss at 1.32 V and -40 C, ss at 1.08 V
 and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, ss at 1.08 V and -40 C with best-case
-passives, ff at 1.32 V and 125 C with worst-case passives, and sf and fs at 1.08 V and -40 C. In its
-last run, made on the schematics before the array and the sampler were drawn, every row held there
-as at the locked corners, except three that are open anyway: star_floor reads -0.071 V at ff and -40 C, rampdrv_headroom -0.161 V and
-comparator_overrange_headroom -0.159 V at ss and -40 C with best-case passives. One of the two
-mismatch samples of the comparator stress bench at ss, 1.32 V and -40 C stopped with 'timestep too
-small'. The crossings are listed in `signoff/pending` (key `crossed_corners`).
+passives, ff at 1.32 V and 125 C with worst-case passives, and sf and fs at 1.08 V and -40 C. Its
+last run, on the drawn core (commit 9648d61, before the skew bench's step was moved), found one
+row that holds at the locked corners and misses there: the step bench's top-plate floor
+(settle_top_floor) reads -24.7 mV at ff and -23.5 mV at ss, both at 1.32 V and -40 C, against
+-20 mV. Of the rows open anyway, skew_top_floor reads -24.5 mV at ss, 1.32 V and -40 C,
+star_floor -56.3 mV at ff, 1.32 V and 125 C with worst-case passives, and rampdrv_headroom
+-0.161 V and comparator_overrange_headroom -0.159 V at ss and -40 C with best-case passives. One of
+the two mismatch samples of the comparator stress bench at ss, 1.32 V and -40 C stopped with
+'timestep too small'. Every other row held, the sampling pedestal at 47.8 mV against 50 mV at ss,
+1.08 V and 125 C. The crossings are listed in `signoff/pending` (key `crossed_corners`).
+
+### The star's share
+
+`make star` reads the floating star's share of the sampled charge, which the plan bounds to 0.17
+(`benches/star.sp`, `tests/cases/star.toml`). On commit 9859255 it reads 0.34 at tt, 0.33 at
+ss_cold and 0.36 at ff_hot; `doc/layout.rst` gives the arithmetic, and `signoff/pending` (key
+`star_share`) the attempts.
 
 ## Sign-off
 
@@ -121,9 +132,10 @@ minutes of one thread. `make layout` alone draws the array and the sampler into 
 (Magic, a few seconds), and `make layout-png` redraws their pictures in `doc/` (KLayout's Python
 module, `PYTHON_EXE`).
 
-Two longer records are make targets outside CI: `make sine` (the sine record above, two runs of
-about 22 minutes) and `make crossed` (the crossed corners, about 100 minutes of CPU spread over the
-machine's cores). Their results go to `build/sine` and `build/crossed`.
+Three records are make targets outside CI: `make sine` (the sine record above, two runs of 13
+minutes on this machine, 22 on the previous one), `make crossed` (the crossed corners, 14 minutes on
+six threads here, about 100 minutes of CPU on the previous machine) and `make star` (the star's
+share, under a minute). Their results go to `build/sine`, `build/crossed` and `build/star`.
 
 ## Layout of the repository
 
@@ -131,9 +143,9 @@ machine's cores). Their results go to `build/sine` and `build/crossed`.
 |---|---|
 | spice/ | one subcircuit a file: the eight leaf cells, `nesta_channel`, `nesta_core`, and the co-simulation wrapper of the logic |
 | rtl/ | the logic in SystemVerilog: `nesta_seq`, `nesta_ring`, `nesta_out`, `nesta_logic`, the d_cosim wrapper `nesta_cosim` |
-| benches/ | ngspice decks: ramp, sine, skew, offset, cmpstress, settle, power, rampdrv, logic_probe, and the drawn cells' own carray and sampler; `lib/` holds the converter instance and bench drivers |
+| benches/ | ngspice decks: ramp, sine, skew, offset, cmpstress, settle, power, rampdrv, logic_probe, star, and the drawn cells' own carray and sampler; `lib/` holds the converter instance and bench drivers |
 | scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist), SNDR, and the word printer |
-| tests/ | Tcl tests of the measurements (`tests/run.tcl`), logic benches (`tests/logic/`), planted faults (`tests/faults/`), project inputs (`tests/cases/`: netlists and tables of the tests, the crossed-corner and sine configurations) |
+| tests/ | Tcl tests of the measurements (`tests/run.tcl`), logic benches (`tests/logic/`), planted faults (`tests/faults/`), project inputs (`tests/cases/`: netlists and tables of the tests, the crossed-corner, sine and star configurations) |
 | layout/ | one Magic script for each drawn cell, `nesta_carray` and `nesta_sampler` |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review table, the design failures, the drawn cells (`layout.rst`) and their pictures, which `make layout-png` generated with `scripts/layout_png.py` |
