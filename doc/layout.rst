@@ -53,7 +53,7 @@ The row ``carray_weight_error`` holds the largest bit-weight error of the extrac
 weight normalised to its side's total, to 0.1 LSB, so that the mid-scale step (twice the error of
 the 16-unit weight) stays within 0.2 LSB. It reads 0.021 LSB at tt without mismatch
 (``signoff sim signoff/nesta_carray.toml carray --corner tt --samples 0``) and at most 0.041, 0.040 and 0.043 LSB over 8 samples
-at tt, ss_cold and ff_hot in the CI run of commit 6902256.
+at tt, ss_cold and ff_hot in the CI run of commit 0364618.
 
 The tracks' wiring, 40 to 85 fF on each bottom plate, is several times the smaller weights' own
 capacitance, and the reference switches of ``nesta_dacsw`` are sized for it (see 'Bottom plates
@@ -100,9 +100,8 @@ and on its top-plate strip's upper half only, where each net's Via2 lands (the g
 
 The row ``sampler_spread`` holds the spread of the five slices' sampling instants, with equal
 160 fF loads and each S_T opened by ``nesta_sampctl`` as in the converter, to 2.5 ps (the skew
-budget's layout asymmetry and track-bandwidth mismatch). It reads at most 1.43 ps over 8 samples at
-each of tt, ss_cold and ff_hot (``signoff run signoff/nesta_sampler.toml`` on commit 9648d61; the
-CI figures are in the README).
+budget's layout asymmetry and track-bandwidth mismatch). It reads at most 1.09, 1.43 and 1.08 ps
+over 8 samples at tt, ss_cold and ff_hot in the CI run of commit 0364618.
 
 In the whole converter without mismatch (``signoff sim signoff/nesta.toml skew --samples 0``),
 channels 1 to 3 sample within 0.04 ps of each other, and the outer slices' channels 0 and 4 ahead

@@ -34,27 +34,27 @@ for the first CK period of each word.
 
 Transistor figures, with the capacitor arrays and the sampler extracted from their drawn layouts and
 every other block on its schematic with estimated wire loads. Unless a row says otherwise, each
-figure comes from one run of `.ci/run` in a clean clone of commit 6902256 (the bench named in each
+figure comes from one run of `.ci/run` in a clean clone of commit 0364618 (the bench named in each
 row, at each corner, with the row's mismatch samples).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Every word against the ideal transfer (function) | 2 LSB | 0.728 LSB | 1.129 LSB | 0.539 LSB | ramp, spare 0 |
+| Every word against the ideal transfer (function) | 2 LSB | 0.554 LSB | 0.558 LSB | 0.539 LSB | ramp, spare 0 |
 | Each channel against its own line (ramp_linearity) | 1 LSB | 0.500 LSB | 0.500 LSB | 0.481 LSB | ramp, spare 0 and 1 |
-| Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 4.19 ps | 4.71 ps | 1.74 ps | skew |
+| Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 2.30 ps | 3.22 ps | 1.58 ps | skew |
 | Comparator offset sigma (offset_sigma), worse end, 30 samples | 8 mV | 3.76 mV | 3.39 mV | 4.98 mV | offset |
-| Settling of a full-scale step (settling) | 0.25 LSB | 8.4e-4 LSB | 6.9e-5 LSB | 4.6e-4 LSB | settle |
-| Power at 100 MS/s, spare off (power) | 1.0 mW | 0.642 mW | | | power |
-| Lowest top plate, step bench | -0.02 V | -0.016 V | -0.015 V | -0.017 V | settle |
-| Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | -0.022 V | -0.025 V | -0.019 V | skew |
+| Settling of a full-scale step (settling) | 0.25 LSB | 3.9e-4 LSB | 1.5e-4 LSB | 8.9e-6 LSB | settle |
+| Power at 100 MS/s, spare off (power) | 1.0 mW | 0.644 mW | | | power |
+| Lowest top plate, step bench | -0.02 V | -0.017 V | -0.016 V | -0.019 V | settle |
+| Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | -0.021 V | -0.024 V | -0.020 V | skew |
 | Lowest star voltage (star_floor), 8 samples | -0.05 V | -0.048 V | -0.035 V | -0.052 V | skew |
-| Sampling pedestal, worst of settle and skew | 50 mV | 9.9 mV | 36.1 mV | 15.2 mV | settle, skew |
-| Ramp driver headroom, over-range input | 0 V | -0.113 V | -0.163 V | -0.097 V | rampdrv |
-| Ramp driver release | 0.3 ns | 0.187 ns | 0.260 ns | 0.162 ns | rampdrv |
+| Sampling pedestal, worst of settle and skew | 50 mV | 8.8 mV | 8.2 mV | 13.4 mV | settle, skew |
+| Ramp driver headroom, over-range input | 0 V | -0.113 V | -0.162 V | -0.097 V | rampdrv |
+| Ramp driver release | 0.3 ns | 0.186 ns | 0.258 ns | 0.161 ns | rampdrv |
 | Comparator headroom, over-range input | 0 V | | | -0.063 V | cmpstress |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | 0.041 LSB | 0.040 LSB | 0.043 LSB | carray |
-| Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.09 ps | 1.61 ps | 1.10 ps | sampler |
+| Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.09 ps | 1.43 ps | 1.08 ps | sampler |
 | Model SNDR, agreement, flow slack | 27 dB, 1.5 dB, 0 ns | not built | | | |
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
@@ -152,21 +152,22 @@ share, under a minute). Their results go to `build/sine`, `build/crossed` and `b
 
 ## Run times
 
-Wall time of each ngspice run (one thread each, eight at a time on this machine's 8 cores) in the
-clean-clone CI run of commit 6902256 named above, against the plan's budgets. The previous CI run on
+Wall time of each ngspice run (one thread each, eight at a time on this machine's 8 cores), from its
+deck's and its log's file times, in the clean-clone CI run of commit 0364618 named above, against
+the plan's budgets. The previous CI run on
 the schematics, on another machine of the same kind, is given beside it, because the same CI has
 run up to twice as long there. Each bench's time limit in `signoff/nesta.toml` is twice the longer
 of the two.
 
 | Run | Measured | Previous machine | Budget |
 |---|---|---|---|
-| ramp, whole converter, 1.36 us | 784 to 805 s, median 791 s | 1,355 to 1,385 s (commit 6c0982b) | 15 min |
-| power, 160 ns with the logic as transistors | 451 s | 549 s | 10 min |
-| skew, one sample (one run of ten slots) | 173 to 195 s, median 181 s | 252 to 351 s | 4.5 min |
-| offset, one sample, both ends | 21 to 27 s, median 23 s | 42 to 66 s, a longer search | 0.5 min |
-| settle, rampdrv, cmpstress, one corner | settle 62 to 70 s, median 69 s; rampdrv 6 to 7 s, median 7 s; cmpstress 11 s | 99 s, 10 s, 15 s | |
-| carray and sampler benches, one sample | carray 0 to 1 s, median 0 s; sampler 33 to 42 s, median 35 s | | |
-| CI, every configuration | 2,076 s (35 min) | 3,187 to 3,570 s | 45 min, aiming at 30 |
+| ramp, whole converter, 1.36 us | 633 to 673 s, median 663 s | 1,355 to 1,385 s (commit 6c0982b) | 15 min |
+| power, 160 ns with the logic as transistors | 550 s | 549 s | 10 min |
+| skew, one sample (one run of ten slots) | 133 to 193 s, median 143 s | 252 to 351 s | 4.5 min |
+| offset, one sample, both ends | 18 to 33 s, median 21 s | 42 to 66 s, a longer search | 0.5 min |
+| settle, rampdrv, cmpstress, one corner | settle 75 to 82 s, median 77 s; rampdrv 7 to 8 s, median 7 s; cmpstress 12 s | 99 s, 10 s, 15 s | |
+| carray and sampler benches, one sample | carray 0 to 1 s, median 1 s; sampler 37 to 51 s, median 42 s | | |
+| CI, every configuration | 2,023 s (34 min) | 3,187 to 3,570 s | 45 min, aiming at 30 |
 
 The ramp deck sets `xtrtol=7` and KLU. On one ramp run at tt, side by side with seven other runs,
 they took the transient analysis from 2,285 s and 54,542 time points to 1,350 s and 27,044 time
