@@ -313,3 +313,15 @@ The second and third were taken back. The settle bench reads k from the step of 
 so its reference switch counts too: with that switch at 2.4 um again (commit 4f5047a), k is 0.762,
 0.785 and 0.723 at tt, ss_cold and ff_hot (0.701 at ss_cold with the 1.2 um switch). The budget
 stays open in ``signoff/pending`` (key ``top_plate_parasitic``) with these figures.
+
+Top plates below -0.02 V at 1.32 V and -40 C
+--------------------------------------------
+At the crossings of 1.32 V and -40 C, outside the locked corners, the step bench's top plates fall
+to -28.1 mV (ff) and -26.7 mV (ss) against -20 mV (``make crossed`` on commit 9e4175a). At ff the
+lowest point is 0.08 ns after the sampled channel's S_T gate has fallen halfway, where S_T turns off
+and REL begins to release the bottom plates, the two kicks of 'Top plates below -0.02 V with the
+drawn sampler'; which of them sets it at this crossing was not separated. With the 8-unit reference
+switches at 1.2 um the same crossings read -24.7 and -23.5 mV (commit 9648d61); the 2.4 um switches
+were kept, because they hold the words at ss_cold within 0.56 LSB of the ideal transfer instead of
+1.13 LSB. That note's attempts on the S_T and STB drivers were run at the locked corners only. The case is listed in
+``signoff/pending`` (key ``crossed_corners``), and the locked corners read -17 to -19 mV.

@@ -86,15 +86,15 @@ commit 4f5047a is 0.42 LSB (channel 2).
 the locked corners leave out, with two mismatch samples each: ss at 1.32 V and -40 C, ss at 1.08 V
 and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, ss at 1.08 V and -40 C with best-case
 passives, ff at 1.32 V and 125 C with worst-case passives, and sf and fs at 1.08 V and -40 C. Its
-last run, on the drawn core (commit 9648d61, before the skew bench's step was moved), found one
-row that holds at the locked corners and misses there: the step bench's top-plate floor
-(settle_top_floor) reads -24.7 mV at ff and -23.5 mV at ss, both at 1.32 V and -40 C, against
--20 mV. Of the rows open anyway, skew_top_floor reads -24.5 mV at ss, 1.32 V and -40 C,
-star_floor -56.3 mV at ff, 1.32 V and 125 C with worst-case passives, and rampdrv_headroom
--0.161 V and comparator_overrange_headroom -0.159 V at ss and -40 C with best-case passives. One of
-the two mismatch samples of the comparator stress bench at ss, 1.32 V and -40 C stopped with
-'timestep too small'. Every other row held, the sampling pedestal at 47.8 mV against 50 mV at ss,
-1.08 V and 125 C. The crossings are listed in `signoff/pending` (key `crossed_corners`).
+last run (commit 9e4175a) found one row that holds at the locked corners and misses there: the
+step bench's top-plate floor (settle_top_floor) reads -28.1 mV at ff and -26.7 mV at ss, both at
+1.32 V and -40 C, against -20 mV ('Top plates below -0.02 V at 1.32 V and -40 C' in
+`doc/failures.rst`). Of the rows open anyway, skew_top_floor reads -26.5 mV at ss, 1.32 V and
+-40 C, star_floor -56.0 mV at ff, 1.32 V and 125 C with worst-case passives, and rampdrv_headroom
+and comparator_overrange_headroom -0.159 V at ss and -40 C with best-case passives. One of the two
+mismatch samples of the comparator stress bench at ss, 1.32 V and -40 C stopped with 'timestep too
+small'. Every other row held: skew_spread at most 3.52 ps, offset_sigma 5.49 mV (2 samples), the
+pedestal at most 13.2 mV. The crossings are listed in `signoff/pending` (key `crossed_corners`).
 
 ### The star's share
 
