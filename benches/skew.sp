@@ -39,7 +39,8 @@ RPH php phase 1k
 * through both reads, and CONV stays low to keep the comparators quiet. DN_N3 takes the 8-unit
 * capacitor of the N array to VSS from 5.2 to 9 ns after the edge, between the two reads, so that
 * its plate has settled before the next channel's edge. Ending 0.2 ns after that edge, it moved
-* channel 0's instant by 0.45 ps at tt, because only channel 0's rising run has no step before it.
+* channel 0's instant by 0.55 ps at tt (1.6 ps with the 2.4 um 8-unit reference switches), because
+* only channel 0's rising run has no step before it.
 .subckt skew_sequence trk top pre dn params: edge=0
 VTRK trks 0 pulse(0 {vdd} {edge-9.8n} 60p 60p 39.94n 50n)
 VTOP tops 0 pulse(0 {vdd} {edge-7.3n} 60p 60p 9.94n 50n)

@@ -277,7 +277,11 @@ mismatch:
   0.71 ps at ss_cold, where slices 0 and 4 took 0.9 ps longer from G to their S_T edge.
 
 The second and third were taken back: a share 0.02 lower moves the instants' spread by under
-0.2 ps against the 7 ps spread of the S_T delays.
+0.2 ps against the 7 ps spread of the S_T delays. Of the 119 fF star, about 77 fF are the devices
+on it (five S_T sources of 10 um, S_G and its dummy), 59 fF with the dummy's drawn junction in
+place of the extracted one ('Extraction' in ``doc/layout.rst``), which alone give a = 0.21; the
+budget needs a star of at most 44 fF at ff_hot. The budget stays open in ``signoff/pending`` (key
+``star_share``) with a = 0.34, 0.33 and 0.36 at tt, ss_cold and ff_hot.
 
 Part of channel 0's lead was the skew bench's own. Its DN step, which measures each channel's gain
 between the two reads, ended 0.2 ns after the next channel's edge, so every channel but channel 0
@@ -287,10 +291,7 @@ the edge (9.4 ns before), the same design reads channel 0 0.60 ps ahead at tt in
 (commit 9859255); with the earlier step, 8-unit reference switches of 2.4 um moved channel 0 from
 1.15 to 2.0 ps ahead and left the others, which is how the wider switch moved the skew figure in
 'Bottom plates slow behind their track wiring'. In conversion, two channels' DN bits change at
-every sampling edge; the sine record takes that in. Of the 119 fF star, about 77 fF are the devices
-on it (five S_T sources of 10 um, S_G and its dummy), which alone give a = 0.25; the budget needs
-a star of at most 44 fF at ff_hot. The budget stays open in ``signoff/pending`` (key
-``star_share``) with a = 0.34, 0.33 and 0.36 at tt, ss_cold and ff_hot.
+every sampling edge; the sine record takes that in.
 
 Top-plate parasitic above the plan's 15%
 ----------------------------------------

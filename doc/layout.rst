@@ -118,15 +118,21 @@ The plan bounds the star's share of the sampled charge, a = C(star) / (C(star) +
 0.17, because an instant moves by a times the delay from G to its S_T edge. ``make star`` reads
 both capacitances at slice 0's top plate by a 100 MHz ac source (``benches/star.sp``). On commit
 9859255 the star is 119 to 120 fF and the top plate 215 to 246 fF, so a is 0.34 at tt, 0.33 at
-ss_cold and 0.36 at ff_hot. About 77 fF of the star is the devices on it: five S_T sources of
-10 um, S_G and its dummy, which alone give a = 0.25. The budget needs a star of at most 44 fF at ff_hot,
-which five 10 um S_T on one star cannot give; three attempts are in 'Channels 0 and 4 ahead through
+ss_cold and 0.36 at ff_hot. About 77 fF of the star is the devices on it, five S_T sources of
+10 um, S_G and its dummy: 59 fF with the dummy's drawn junction (see Extraction below), which alone
+give a = 0.21. The budget needs a star of at most 44 fF at ff_hot, which five 10 um S_T on one star
+cannot give; three attempts are in 'Channels 0 and 4 ahead through
 the star' among the design failures.
 
 Extraction
 ----------
 
-Magic gives each net's whole source and drain area and perimeter to one device terminal on that
-net and none to the others: one S_T finger carries the star's 15.4 um2 and 126.6 um
-(``ad=15.444p pd=126.6u``) and one dummy the top plate's 4.0 um2. The junction capacitance of the
-net is the same, so the converter's benches simulate the netlist as extracted.
+Magic merges the source and drain of a dummy whose terminals are one net, and the extracted
+netlist then gives one finger of each star dummy ``as=15.444p ps=126.6u``, the Metal1 area and
+perimeter of the star net (its Metal1 class in the ``.ext`` file), where the dummy's two fingers
+have 2.65 um2 of diffusion drawn. Each top-plate dummy gets 4.2 um2 where 1.7 um2 is drawn. The converter's
+benches simulate the netlist as extracted, which adds about 18 fF to each star and 3 fF to each
+top plate: the star bench at tt reads a star of 119 fF and a = 0.34 as extracted, and 101 fF and
+a = 0.31 with the drawn areas put back by hand into its netlist (a one-off run). On one skew sample
+at tt (sample 1, commit 153757e), the drawn areas read 4.50 ps of spread against 4.41 ps as
+extracted.
