@@ -6,8 +6,8 @@ nesta star: share a of the floating star in the sampled charge, extracted sample
 * Both are read at slice 0's top plate at the sampling instant, 0 V, by a 100 MHz ac source:
 * with S_T on and S_G open it sees the top plate and the star, with S_T off and S_G closed the top
 * plate alone. The top plate carries the channel's array, with its bottom plates at the tracking
-* input, the comparator off and the route of nesta_channel. The other slices hold their top plates
-* at VSS with S_T off and their dummies on, as while a channel is sampled.
+* input, the comparator off and the channel's route (nesta_toproute). The other slices hold their
+* top plates at VSS with S_T off and their dummies on, as while a channel is sampled.
 .param st_on=1
 
 VDD vdd 0 {vdd}
@@ -23,8 +23,7 @@ VPR pre 0 0
 
 XARRAY topa topb cm cm cm cm cm cm cm cm cm cm cm cm 0 nesta_carray
 XCMP topb topa vdd 0 ib out vdd 0 nesta_comparator
-XRTP tp topa Rparasitic r=1.4
-XWTP topa 0 cparasitic c=5f
+XRTP tp topa 0 nesta_toproute
 XSAMP g gd 0 0 0 0 st vdd vdd vdd vdd stb pre pre pre pre pre
 + 0 0 0 0 tp 0 0 0 0 tn 0 nesta_sampler
 
