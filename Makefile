@@ -11,7 +11,9 @@ LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
 LAYOUTS := build/layout/nesta_carray.gds build/layout/nesta_sampler.gds
 
-all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice $(LAYOUTS)
+MODEL := build/model/nesta_model.vvp
+
+all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice $(LAYOUTS) $(MODEL)
 
 # verilator library for d_cosim
 # vlnggen names its output after a .v source, and with .sv sources alone it writes .so
@@ -143,6 +145,11 @@ layout-png: doc/nesta_carray.png doc/nesta_sampler.png
 doc/%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
+# the real-number model, which scripts/model.tcl runs with vvp
+$(MODEL): model/nesta_model.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $<
+
 test-scripts:
 	tclsh tests/run.tcl
 
@@ -170,4 +177,4 @@ sine: all
 	signoff sim tests/cases/sine.toml sine --corner ff_hot --samples 2 -j 2 --out build/sine
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) build/model
