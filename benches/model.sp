@@ -1,0 +1,229 @@
+nesta model extraction: each channel's instant, gain, offset, bit weights and comparator thresholds
+.include $ROOT/spice/nesta_core.spice
+.include $ROOT/spice/nesta_channel.spice
+.include $ROOT/spice/nesta_logic_cosim.spice
+.include $ROOT/benches/lib/drivers.spice
+
+* with_sine = 1 runs the 128-word sine of the sine bench first, in the same process and so on the
+* same mismatch sample, then the extraction
+.param with_sine=0
+.csparam with_sine={with_sine}
+.param spare=0
+.csparam spare={spare}
+.param fin={61/128*100e6}
+.param asine={with_sine*0.5*10**(-0.5/20)}
+.param phase={360/512-360*fin*40.76n}
+.param ramps=0
+
+* from power-up, as in the ramp bench
+VDD vdd 0 pwl(0 0 4n {vdd})
+VREF vrefs 0 pwl(0 0 4n {vref})
+RREF vrefs vrefp 50
+
+* clock, 50 ohm, 50 ps edges; rising edges at 0.5 + 5k ns, slot edges at 40.5 + 10k ns
+VCK cks 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
+RCK cks ck 50
+
+* differential input: sine, fast ramps and the search level
+* ramps: 0.1 V/ns through zero at the slot edges 0 to 3 rising and 4 to 7 falling, reset over 1 ns
+* in mid-slot; resets of 50 ps took twice the time points of the ramp bench
+VSINE sine 0 sin(0 {asine} {fin} 0 0 {phase})
+VRAMP ramp 0 pwl(0 0 35n 0 36n {-0.45*ramps} 45n {0.45*ramps} 46n {-0.45*ramps} 55n {0.45*ramps}
++ 56n {-0.45*ramps} 65n {0.45*ramps} 66n {-0.45*ramps} 75n {0.45*ramps} 76n {0.45*ramps} 85n {-0.45*ramps}
++ 86n {0.45*ramps} 95n {-0.45*ramps} 96n {0.45*ramps} 105n {-0.45*ramps} 106n {0.45*ramps}
++ 115n {-0.45*ramps} 116n 0)
+
+* the search level steps between conversions; 0.5 ns edges
+VLEVEL levels 0 dc 0
+RLEVEL levels level 1k
+CLEVEL level 0 0.5p
+
+BINP srcp 0 v = 0.6 + (v(sine) + v(ramp) + v(level))/2
+BINN srcn 0 v = 0.6 - (v(sine) + v(ramp) + v(level))/2
+RINP srcp inp 50
+RINN srcn inn 50
+
+.include $ROOT/benches/lib/converter.spice
+
+* differential top plates, y = tn - tp, for the reads
+BY0 dif0 0 v = v(xcore.tn0) - v(xcore.tp0)
+BY1 dif1 0 v = v(xcore.tn1) - v(xcore.tp1)
+BY2 dif2 0 v = v(xcore.tn2) - v(xcore.tp2)
+BY3 dif3 0 v = v(xcore.tn3) - v(xcore.tp3)
+BY4 dif4 0 v = v(xcore.tn4) - v(xcore.tp4)
+
+* settings of the ramp and sine benches
+.option reltol=1e-3 method=trap
+.options klu
+
+.save v(xcore.g) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(srcp) v(srcn)
++ v(rel4) v(rel3) v(rel2) v(rel1) v(rel0) v(vrefp) v(vdd) v(xcore.xbias.bias) v(dif0) v(dif1) v(dif2) v(dif3) v(dif4)
++ v(xcore.tp0) v(xcore.tn0) v(xcore.tp1) v(xcore.tn1) v(xcore.tp2) v(xcore.tn2)
++ v(xcore.tp3) v(xcore.tn3) v(xcore.tp4) v(xcore.tn4) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+set xtrtol=7
+
+* the bias reference depends on the sample's draws, so both runs print it
+if with_sine = 1
+  tran 0.1n 1345.76n 0 0.25n uic
+  rusage trantime tranpoints
+  let g = v(xcore.g)
+  let dvalid = v(dvalid)
+  let dout4 = v(dout4)
+  let dout3 = v(dout3)
+  let dout2 = v(dout2)
+  let dout1 = v(dout1)
+  let dout0 = v(dout0)
+  let srcp = v(srcp)
+  let srcn = v(srcn)
+  let rel0 = v(rel0)
+  let rel1 = v(rel1)
+  let rel2 = v(rel2)
+  let rel3 = v(rel3)
+  let rel4 = v(rel4)
+  wrdata sine.txt g dvalid dout4 dout3 dout2 dout1 dout0 srcp srcn rel0 rel1 rel2 rel3 rel4
+  meas tran bias_sine find v(xcore.xbias.bias) at=35n
+  echo "draw bias_sine $&bias_sine"
+  destroy all
+  alterparam asine = 0
+end
+alterparam ramps = 1
+reset
+
+* Channel c converts slots c, c+4, c+8 and so on. Slots 0 to 7 carry the ramps. From slot 8 each
+* channel alternates a search of its first decision's threshold and one of its last, halving a
+* bracket once a conversion. The level of slot n is set 1 ns after the edge of slot n-1, once the
+* channel before has sampled. The last-decision search sits at the 16/17 step, which the rising
+* ramp's conversion (code 16) also reaches, so its residue gives the level to start from.
+let e0 = 40.5e-9
+let slot = 10e-9
+let rounds = 4
+let nsearch = 8*rounds
+let tend = e0 + (7 + nsearch)*slot + 31e-9
+let chans = vector(4)
+if spare = 1
+  let chans[2] = 3
+  let chans[3] = 4
+end
+let low = vector(8)
+let high = vector(8)
+let tried = vector(8)
+let vhalf = 0.6
+let n = 8
+while n < 8 + nsearch
+  let tstop = e0 + (n - 1)*slot + 1e-9
+  stop when time = $&tstop
+  if n = 8
+    tran 0.1n $&tend 0 0.25n uic
+  else
+    resume
+  end
+  let place = n % 4
+  let c = chans[place]
+  let kind = floor((n - 8)/4) % 2
+  let q = place + 4*kind
+  let round = floor((n - 8)/8)
+  set ch = $&c
+  if round = 0
+    * the ramp conversions of this channel, read before the first and the last strobe
+    let tr = e0 + place*slot + 7.3e-9
+    let tf = tr + 4*slot
+    let tl = tr + 20e-9
+    meas tran yr find v(dif{$ch}) at=$&tr
+    meas tran yf find v(dif{$ch}) at=$&tf
+    meas tran yl find v(dif{$ch}) at=$&tl
+    meas tran vsupply find v(vdd) at=$&tr
+    let vhalf = vsupply/2
+    * a nominal top-plate gain places the bracket; the last decision's bracket stays within the
+    * 1 LSB margin of the decision before it
+    let gain = 0.74
+    let origin = (yr + yf)/2
+    let centre = -origin/gain
+    let half = 0.024/gain
+    if kind = 1
+      let centre = -(origin + yl - yr)/gain
+      let half = 0.016/gain
+    end
+    let low[q] = centre - half
+    let high[q] = centre + half
+  else
+    let tp = e0 + (n - 8)*slot + 9.5e-9
+    let ty = e0 + (n - 8)*slot + 7.3e-9
+    if kind = 1
+      let tp = tp + 20e-9
+      let ty = ty + 20e-9
+    end
+    meas tran decision find v(cmp{$ch}) at=$&tp
+    meas tran yread find v(dif{$ch}) at=$&ty
+    let level = tried[q]
+    echo "search $&c $&kind $&level $&yread $&decision"
+    if decision > vhalf
+      let high[q] = tried[q]
+    else
+      let low[q] = tried[q]
+    end
+  end
+  let tried[q] = (low[q] + high[q])/2
+  let level = tried[q]
+  alter vlevel dc = $&level
+  let n = n + 1
+end
+resume
+rusage trantime tranpoints
+
+* the last round's decisions
+let n = nsearch
+while n < 8 + nsearch
+  let place = n % 4
+  let c = chans[place]
+  let kind = floor((n - 8)/4) % 2
+  let q = place + 4*kind
+  set ch = $&c
+  let tp = e0 + n*slot + 9.5e-9
+  let ty = e0 + n*slot + 7.3e-9
+  if kind = 1
+    let tp = tp + 20e-9
+    let ty = ty + 20e-9
+  end
+  meas tran decision find v(cmp{$ch}) at=$&tp
+  meas tran yread find v(dif{$ch}) at=$&ty
+  let level = tried[q]
+  echo "search $&c $&kind $&level $&yread $&decision"
+  let n = n + 1
+end
+
+* reads of the ramp conversions, before each strobe
+foreach place 0 1 2 3
+  let c = chans[$place]
+  set ch = $&c
+  foreach ramp 0 1
+    let start = e0 + ($place + 4*$ramp)*slot
+    let tread = start + 7.3e-9
+    meas tran y0 find v(dif{$ch}) at=$&tread
+    let tread = start + 12.3e-9
+    meas tran y1 find v(dif{$ch}) at=$&tread
+    let tread = start + 17.3e-9
+    meas tran y2 find v(dif{$ch}) at=$&tread
+    let tread = start + 22.3e-9
+    meas tran y3 find v(dif{$ch}) at=$&tread
+    let tread = start + 27.3e-9
+    meas tran y4 find v(dif{$ch}) at=$&tread
+    meas tran vref find v(vrefp) at=$&tread
+    meas tran plast find v(xcore.tp{$ch}) at=$&tread
+    meas tran nlast find v(xcore.tn{$ch}) at=$&tread
+    let tread = start + 7.3e-9
+    meas tran pfirst find v(xcore.tp{$ch}) at=$&tread
+    meas tran nfirst find v(xcore.tn{$ch}) at=$&tread
+    let cmfirst = (pfirst + nfirst)/2
+    let cmlast = (plast + nlast)/2
+    echo "ramp $ch $ramp $&y0 $&y1 $&y2 $&y3 $&y4 $&vref $&cmfirst $&cmlast"
+  end
+end
+meas tran bias_extract find v(xcore.xbias.bias) at=35n
+echo "draw bias_extract $&bias_extract"
+.endc
+.end
