@@ -94,14 +94,16 @@ end
 alterparam ramps = 1
 reset
 
-* Channel c converts slots c, c+4, c+8 and so on. Slots 0 to 7 carry the ramps. From slot 8 each
-* channel alternates a search of its first decision's threshold and one of its last, halving a
-* bracket once a conversion. The level of slot n is set 1 ns after the edge of slot n-1, once the
-* channel before has sampled. The last-decision search sits at the 16/17 step, which the rising
-* ramp's conversion (code 16) also reaches, so its residue gives the level to start from.
+* Channel c converts slots c, c+4, c+8 and so on. Slots 0 to 7 carry the ramps, whose first and
+* last decisions bracket each threshold: the rising ramp's conversion gives code 16 and the falling
+* one code 15, so the plates sit about 0.6 LSB either side of the first threshold and of the last.
+* From slot 8 each channel alternates a search of its first decision's threshold and one of its
+* last, halving the bracket once a conversion. The level of slot n is set 1 ns after the edge of
+* slot n-1, once the channel before has sampled. The last-decision search sits at the 16/17 step,
+* where the plates follow the rising ramp's residue.
 let e0 = 40.5e-9
 let slot = 10e-9
-let rounds = 4
+let rounds = 3
 let nsearch = 8*rounds
 let tend = e0 + (7 + nsearch)*slot + 31e-9
 let chans = vector(4)
@@ -111,14 +113,18 @@ if spare = 1
 end
 let low = vector(8)
 let high = vector(8)
+let gains = vector(4)
+let origins = vector(4)
+let shifts = vector(4)
 let tried = vector(8)
-let vhalf = 0.6
 let n = 8
 while n < 8 + nsearch
   let tstop = e0 + (n - 1)*slot + 1e-9
   stop when time = $&tstop
   if n = 8
     tran 0.1n $&tend 0 0.25n uic
+    meas tran vsupply find v(vdd) at=30n
+    let vhalf = vsupply/2
   else
     resume
   end
@@ -129,27 +135,55 @@ while n < 8 + nsearch
   let round = floor((n - 8)/8)
   set ch = $&c
   if round = 0
-    * the ramp conversions of this channel, read before the first and the last strobe
-    let tr = e0 + place*slot + 7.3e-9
+    * the ramp conversions: reads before the strobes, decisions after them
+    let tr = e0 + place*slot
     let tf = tr + 4*slot
-    let tl = tr + 20e-9
-    meas tran yr find v(dif{$ch}) at=$&tr
-    meas tran yf find v(dif{$ch}) at=$&tf
-    meas tran yl find v(dif{$ch}) at=$&tl
-    meas tran vsupply find v(vdd) at=$&tr
-    let vhalf = vsupply/2
-    * a nominal top-plate gain places the bracket; the last decision's bracket stays within the
-    * 1 LSB margin of the decision before it
-    let gain = 0.74
-    let origin = (yr + yf)/2
-    let centre = -origin/gain
-    let half = 0.024/gain
-    if kind = 1
-      let centre = -(origin + yl - yr)/gain
-      let half = 0.016/gain
+    let tread = tr + 7.3e-9
+    meas tran r0 find v(dif{$ch}) at=$&tread
+    let tread = tr + 12.3e-9
+    meas tran r1 find v(dif{$ch}) at=$&tread
+    let tread = tr + 17.3e-9
+    meas tran r2 find v(dif{$ch}) at=$&tread
+    let tread = tr + 22.3e-9
+    meas tran r3 find v(dif{$ch}) at=$&tread
+    let tread = tr + 27.3e-9
+    meas tran r4 find v(dif{$ch}) at=$&tread
+    meas tran vref find v(vrefp) at=$&tread
+    let tread = tf + 7.3e-9
+    meas tran f0 find v(dif{$ch}) at=$&tread
+    let tread = tf + 27.3e-9
+    meas tran f4 find v(dif{$ch}) at=$&tread
+    let tread = tr + 9.5e-9
+    meas tran dr0 find v(cmp{$ch}) at=$&tread
+    let tread = tr + 29.5e-9
+    meas tran dr4 find v(cmp{$ch}) at=$&tread
+    let tread = tf + 9.5e-9
+    meas tran df0 find v(cmp{$ch}) at=$&tread
+    let tread = tf + 29.5e-9
+    meas tran df4 find v(cmp{$ch}) at=$&tread
+    * 8 + 4 + 2 + 1 of the 32 units switch, so their steps over VREFP give the top-plate gain
+    let gains[place] = (abs(r1 - r0) + abs(r2 - r1) + abs(r3 - r2) + abs(r4 - r3))*32/15/vref
+    let origins[place] = (r0 + f0)/2
+    let shifts[place] = r4 - r0
+    if kind = 0
+      echo "search $&c 0 0 $&r0 $&dr0"
+      echo "search $&c 0 0 $&f0 $&df0"
+      let low[q] = -0.024
+      let high[q] = 0.024
+      if dr0 > vhalf and df0 < vhalf
+        let low[q] = f0
+        let high[q] = r0
+      end
+    else
+      echo "search $&c 1 0 $&r4 $&dr4"
+      echo "search $&c 1 0 $&f4 $&df4"
+      let low[q] = -0.016
+      let high[q] = 0.016
+      if dr4 < vhalf and df4 > vhalf
+        let low[q] = r4
+        let high[q] = f4
+      end
     end
-    let low[q] = centre - half
-    let high[q] = centre + half
   else
     let tp = e0 + (n - 8)*slot + 9.5e-9
     let ty = e0 + (n - 8)*slot + 7.3e-9
@@ -162,13 +196,21 @@ while n < 8 + nsearch
     let level = tried[q]
     echo "search $&c $&kind $&level $&yread $&decision"
     if decision > vhalf
-      let high[q] = tried[q]
+      if yread < high[q]
+        let high[q] = yread
+      end
     else
-      let low[q] = tried[q]
+      if yread > low[q]
+        let low[q] = yread
+      end
     end
   end
-  let tried[q] = (low[q] + high[q])/2
-  let level = tried[q]
+  let target = (low[q] + high[q])/2
+  let level = (target - origins[place])/gains[place]
+  if kind = 1
+    let level = (target - origins[place] - shifts[place])/gains[place]
+  end
+  let tried[q] = level
   alter vlevel dc = $&level
   let n = n + 1
 end
@@ -181,7 +223,6 @@ while n < 8 + nsearch
   let place = n % 4
   let c = chans[place]
   let kind = floor((n - 8)/4) % 2
-  let q = place + 4*kind
   set ch = $&c
   let tp = e0 + n*slot + 9.5e-9
   let ty = e0 + n*slot + 7.3e-9
@@ -191,7 +232,7 @@ while n < 8 + nsearch
   end
   meas tran decision find v(cmp{$ch}) at=$&tp
   meas tran yread find v(dif{$ch}) at=$&ty
-  let level = tried[q]
+  let level = tried[n % 4 + 4*kind]
   echo "search $&c $&kind $&level $&yread $&decision"
   let n = n + 1
 end
@@ -204,6 +245,8 @@ foreach place 0 1 2 3
     let start = e0 + ($place + 4*$ramp)*slot
     let tread = start + 7.3e-9
     meas tran y0 find v(dif{$ch}) at=$&tread
+    meas tran pfirst find v(xcore.tp{$ch}) at=$&tread
+    meas tran nfirst find v(xcore.tn{$ch}) at=$&tread
     let tread = start + 12.3e-9
     meas tran y1 find v(dif{$ch}) at=$&tread
     let tread = start + 17.3e-9
@@ -215,9 +258,6 @@ foreach place 0 1 2 3
     meas tran vref find v(vrefp) at=$&tread
     meas tran plast find v(xcore.tp{$ch}) at=$&tread
     meas tran nlast find v(xcore.tn{$ch}) at=$&tread
-    let tread = start + 7.3e-9
-    meas tran pfirst find v(xcore.tp{$ch}) at=$&tread
-    meas tran nfirst find v(xcore.tn{$ch}) at=$&tread
     let cmfirst = (pfirst + nfirst)/2
     let cmlast = (plast + nlast)/2
     echo "ramp $ch $ramp $&y0 $&y1 $&y2 $&y3 $&y4 $&vref $&cmfirst $&cmlast"

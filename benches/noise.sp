@@ -23,10 +23,12 @@ XLDP outb out vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 * input by the low-frequency gain. It is an estimate: the latch's own noise and the clocked
 * operation are left out, and ngspice has no periodic noise analysis.
 .control
-foreach place first last
+foreach end 0 1
   let level = cm_first
-  if $place = last
+  set place = first
+  if $end = 1
     let level = cm_last
+    set place = last
   end
   alterparam cm = $&level
   reset

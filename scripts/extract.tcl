@@ -391,7 +391,10 @@ proc extract::main {arguments} {
     set folder [environment SIGNOFF_DIR]
     set vdd [environment SIGNOFF_VDD]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 1}]
-    set enable [expr {[info exists ::env(SIGNOFF_SPARE)] && $::env(SIGNOFF_SPARE) == 1 ? "11011" : "01111"}]
+    set enable 01111
+    if {[info exists ::env(SIGNOFF_SPARE)] && $::env(SIGNOFF_SPARE) == 1} {
+        set enable 11011
+    }
 
     lassign [run $folder $agree] parameters figures output
     set params [file join $folder model.params]
