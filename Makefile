@@ -7,7 +7,8 @@ BUILD     := build/logic
 RTL       := $(wildcard rtl/*.sv)
 LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
-.PHONY: all clean test test-scripts test-logic logic-figures convert crossed star sine layout layout-png
+.PHONY: all clean test test-scripts test-logic logic-figures convert crossed star sine layout layout-png \
+	linearity model-check
 
 LAYOUTS := build/layout/nesta_carray.gds build/layout/nesta_sampler.gds
 
@@ -175,6 +176,22 @@ star: all
 # the whole converter on a -0.5 dBFS sine at 61/128 of the sample rate, two mismatch samples at ff_hot
 sine: all
 	signoff sim tests/cases/sine.toml sine --corner ff_hot --samples 2 -j 2 --out build/sine
+
+# code-density linearity of the model on the parameters that the model bench extracts at each
+# corner (two mismatch samples, the fewest that signoff draws); tables and figures in build/linearity
+linearity: all
+	rm -rf build/linearity
+	signoff sim signoff/nesta.toml model --corner tt,ss_cold,ff_hot --samples 2 -j 6 --out build/linearity
+	for run in build/linearity/spec/model/*/; do \
+		tclsh scripts/linearity.tcl $$run/model.params $$run/linearity.txt > $$run/linearity.log || exit 1; \
+		echo "$$run"; cat $$run/linearity.log; \
+	done
+
+# the model bench once at tt without mismatch, its thresholds against the comparator's symmetry
+model-check: all
+	rm -rf build/model-check
+	signoff sim signoff/nesta.toml model --corner tt --samples 0 --out build/model-check > build/model-check.log 2>&1
+	tclsh scripts/model_check.tcl build/model-check/spec/model/tt/command.log
 
 clean:
 	rm -rf $(BUILD) build/model

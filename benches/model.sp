@@ -113,10 +113,14 @@ if spare = 1
 end
 let low = vector(8)
 let high = vector(8)
+let knownlow = 0*vector(8)
+let knownhigh = 0*vector(8)
 let gains = vector(4)
 let origins = vector(4)
 let shifts = vector(4)
-let tried = vector(8)
+let tried = 0*vector(8)
+let ys = vector(2)
+let ds = vector(2)
 let n = 8
 while n < 8 + nsearch
   let tstop = e0 + (n - 1)*slot + 1e-9
@@ -134,6 +138,7 @@ while n < 8 + nsearch
   let q = place + 4*kind
   let round = floor((n - 8)/8)
   set ch = $&c
+  let points = 1
   if round = 0
     * the ramp conversions: reads before the strobes, decisions after them
     let tr = e0 + place*slot
@@ -153,37 +158,29 @@ while n < 8 + nsearch
     meas tran f0 find v(dif{$ch}) at=$&tread
     let tread = tf + 27.3e-9
     meas tran f4 find v(dif{$ch}) at=$&tread
-    let tread = tr + 9.5e-9
-    meas tran dr0 find v(cmp{$ch}) at=$&tread
-    let tread = tr + 29.5e-9
-    meas tran dr4 find v(cmp{$ch}) at=$&tread
-    let tread = tf + 9.5e-9
-    meas tran df0 find v(cmp{$ch}) at=$&tread
-    let tread = tf + 29.5e-9
-    meas tran df4 find v(cmp{$ch}) at=$&tread
     * 8 + 4 + 2 + 1 of the 32 units switch, so their steps over VREFP give the top-plate gain
     let gains[place] = (abs(r1 - r0) + abs(r2 - r1) + abs(r3 - r2) + abs(r4 - r3))*32/15/vref
     let origins[place] = (r0 + f0)/2
     let shifts[place] = r4 - r0
-    if kind = 0
-      echo "search $&c 0 0 $&r0 $&dr0"
-      echo "search $&c 0 0 $&f0 $&df0"
-      let low[q] = -0.024
-      let high[q] = 0.024
-      if dr0 > vhalf and df0 < vhalf
-        let low[q] = f0
-        let high[q] = r0
-      end
-    else
-      echo "search $&c 1 0 $&r4 $&dr4"
-      echo "search $&c 1 0 $&f4 $&df4"
+    let tdecide = 9.5e-9
+    let ys[0] = r0
+    let ys[1] = f0
+    let low[q] = -0.024
+    let high[q] = 0.024
+    if kind = 1
+      let tdecide = 29.5e-9
+      let ys[0] = r4
+      let ys[1] = f4
       let low[q] = -0.016
       let high[q] = 0.016
-      if dr4 < vhalf and df4 > vhalf
-        let low[q] = r4
-        let high[q] = f4
-      end
     end
+    let tread = tr + tdecide
+    meas tran dr find v(cmp{$ch}) at=$&tread
+    let tread = tf + tdecide
+    meas tran df find v(cmp{$ch}) at=$&tread
+    let ds[0] = dr
+    let ds[1] = df
+    let points = 2
   else
     let tp = e0 + (n - 8)*slot + 9.5e-9
     let ty = e0 + (n - 8)*slot + 7.3e-9
@@ -193,18 +190,37 @@ while n < 8 + nsearch
     end
     meas tran decision find v(cmp{$ch}) at=$&tp
     meas tran yread find v(dif{$ch}) at=$&ty
+    let ys[0] = yread
+    let ds[0] = decision
+  end
+
+  * a threshold beyond the bracket moves it out by 16 mV a round
+  let k = 0
+  while k < points
+    let y = ys[k]
+    let d = ds[k]
     let level = tried[q]
-    echo "search $&c $&kind $&level $&yread $&decision"
-    if decision > vhalf
-      if yread < high[q]
-        let high[q] = yread
+    echo "search $&c $&kind $&level $&y $&d"
+    if d > vhalf
+      if knownhigh[q] < 0.5 or y < high[q]
+        let high[q] = y
+        let knownhigh[q] = 1
       end
     else
-      if yread > low[q]
-        let low[q] = yread
+      if knownlow[q] < 0.5 or y > low[q]
+        let low[q] = y
+        let knownlow[q] = 1
       end
     end
+    let k = k + 1
   end
+  if knownlow[q] < 0.5
+    let low[q] = high[q] - 0.032
+  end
+  if knownhigh[q] < 0.5
+    let high[q] = low[q] + 0.032
+  end
+
   let target = (low[q] + high[q])/2
   let level = (target - origins[place])/gains[place]
   if kind = 1
