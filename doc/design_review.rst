@@ -234,3 +234,47 @@ through the revised plan.
        0.20 ohm Metal5 strap and a 0.14 ohm Metal3 band, each figure stated beside its wire.
      - No run checks it: the extraction is capacitance only, so the resistances stand as the
        script computes them from the drawn sizes and the kit's sheet resistance (88 mohm a square)
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as built and run on inputs that no bench of the project uses. The
+architecture did not change. Each case was checked against the design as built, and no limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Coverage
+   * - 29
+     - Four rows left unmet after three recorded attempts (``star_floor``, ``skew_top_floor``,
+       ``comparator_overrange_headroom``, ``rampdrv_headroom``) had no record that lets them stand
+       at a release.
+     - medium
+     - Each row has an ``out_of_reach`` list in ``signoff/nesta.toml``, one record an attempt with
+       the figure it gave. The bounds are unchanged, and the rows stay in ``signoff/pending`` with
+       their best figures.
+     - ``signoff validate signoff/nesta.toml``; the open list that CI prints
+   * - 30
+     - Agreement on one SNDR figure can hide a model that gets other words wrong than the
+       transistors.
+     - medium
+     - The agree bench also prints, on the same 128 sampling instants, the words where the model
+       and the transistor run differ and the words where each differs from an ideal quantizer of
+       the input at the channels' mean instant.
+     - agree ``words_differ``, ``transistor_errors``, ``model_errors`` at every corner and sample;
+       ``tests/agree_test.tcl`` (known counts in both orders)
+   * - 31
+     - Full linearity had no record: the ramp bench's 32 words a channel give no INL, DNL or
+       missing code.
+     - medium
+     - ``make linearity`` runs the model on the parameters that the model bench extracts at each
+       corner through a code-density ramp of 4,096 words a channel, and prints each channel's and
+       the interleaved converter's largest DNL and INL and any missing code.
+     - the linearity record in ``doc/datasheet.rst``; ``tests/linearity_test.tcl`` (an ideal
+       quantizer, one threshold moved 0.3 LSB up and down)

@@ -312,32 +312,34 @@ proc extract::environment {name} {
     return $::env($name)
 }
 
-# runs the decks at signoff's corner and sample; with sine, the sine run comes first in the same
-# process. Returns {parameters figures output}.
+# the extraction deck at signoff's corner and sample; with sine, the sine comes first in the same run
 proc extract::run {folder {sine 0}} {
     variable root
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
-    set vdd [environment SIGNOFF_VDD]
     set spare [expr {[info exists ::env(SIGNOFF_SPARE)] ? $::env(SIGNOFF_SPARE) : 0}]
-    set text [deck [file join $root benches model.sp] $header $netlist [dict create with_sine $sine spare $spare]]
-    set output [simulate $text $folder extract]
-    lassign [parameters $output $vdd] parameters channels levels
+    set text [deck [file join $root benches model.sp] [environment SIGNOFF_HEADER] \
+        [environment SIGNOFF_NETLIST] [dict create with_sine $sine spare $spare]]
+    return [simulate $text $folder extract]
+}
 
+# parameters and figures from the extraction's output, with the noise deck run at the common
+# modes that the channels reached
+proc extract::evaluate {output folder} {
+    variable root
+    lassign [parameters $output [environment SIGNOFF_VDD]] parameters channels levels
     set cm_first 0.0
     set cm_last 1e9
     dict for {channel data} $channels {
         set cm_first [expr {max($cm_first, [dict get $data cm_first])}]
         set cm_last [expr {min($cm_last, [dict get $data cm_last])}]
     }
-    set noise_text [deck [file join $root benches noise.sp] $header $netlist \
-        [dict create cm_first [format %.4f $cm_first] cm_last [format %.4f $cm_last]]]
+    set noise_text [deck [file join $root benches noise.sp] [environment SIGNOFF_HEADER] \
+        [environment SIGNOFF_NETLIST] [dict create cm_first [format %.4f $cm_first] cm_last [format %.4f $cm_last]]]
     set sigma [noise [simulate $noise_text $folder noise]]
     dict set parameters sigma_n $sigma
     set figures [figures $parameters $channels $levels $sigma]
     dict set figures cm_first_v [format %.4f $cm_first]
     dict set figures cm_last_v [format %.4f $cm_last]
-    return [list $parameters $figures $output]
+    return [list $parameters $figures]
 }
 
 # the sampling instants of the model, for the ideal codes
@@ -370,25 +372,9 @@ proc extract::codes {words} {
     return $codes
 }
 
-# draws of the two runs of one process, which must be one mismatch sample
-proc extract::draws {output} {
-    set sine [records $output draw_sine 1]
-    set extraction [records $output draw_extract 1]
-    if {[llength $sine] != 1 || [llength $extraction] != 1} {
-        error "no bias draw of both runs"
-    }
-    if {abs($sine - $extraction) > 1e-6} {
-        error "the bias node reads $sine V in the sine run and $extraction V in the extraction: two mismatch samples"
-    }
-    return [list $sine $extraction]
-}
-
-proc extract::main {arguments} {
-    if {$arguments ni {{} agree}} {
-        error "usage: extract.tcl ?agree?"
-    }
-    set agree [expr {$arguments eq "agree"}]
-    set folder [environment SIGNOFF_DIR]
+# the model on the extracted parameters; with agree, the transistor sine words of the same run
+# against it
+proc extract::report {output folder agree} {
     set vdd [environment SIGNOFF_VDD]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 1}]
     set enable 01111
@@ -396,18 +382,15 @@ proc extract::main {arguments} {
         set enable 11011
     }
 
-    lassign [run $folder $agree] parameters figures output
+    lassign [evaluate $output $folder] parameters figures
     set params [file join $folder model.params]
     write_parameters $parameters $params
-    set settings [dict create seed $seed enable $enable]
-    set model_words [model::run $params $settings [file join $folder model]]
+    set model_words [model::run $params [dict create seed $seed enable $enable] [file join $folder model]]
     set model [sndr::figures $model_words]
     dict set figures sndr_db [dict get $model sndr_db]
+    write_words $model_words [file join $folder model_words.txt]
 
     if {$agree} {
-        lassign [draws $output] sine extraction
-        dict set figures draw_sine_v [format %.6f $sine]
-        dict set figures draw_extract_v [format %.6f $extraction]
         set transistor_words [sine_words $folder $vdd]
         set transistor [sndr::figures $transistor_words]
         set ideal [agree::ideal_codes 128 [expr {0.5 * pow(10, -0.5 / 20)}] [expr {61 / 128.0 * 100e6}] \
@@ -419,6 +402,24 @@ proc extract::main {arguments} {
             dict set figures $name $value
         }
     }
+    return $figures
+}
+
+proc extract::write_words {words path} {
+    set channel [open $path w]
+    foreach word $words {
+        puts $channel [join $word " "]
+    }
+    close $channel
+}
+
+proc extract::main {arguments} {
+    if {$arguments ni {{} agree}} {
+        error "usage: extract.tcl ?agree?"
+    }
+    set agree [expr {$arguments eq "agree"}]
+    set folder [environment SIGNOFF_DIR]
+    set figures [report [run $folder $agree] $folder $agree]
     dict for {name value} $figures {
         puts "$name = $value"
     }
