@@ -7,7 +7,7 @@ BUILD     := build/logic
 RTL       := $(wildcard rtl/*.sv)
 LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
-.PHONY: all clean test test-scripts test-logic logic-figures convert crossed star sine layout layout-png
+.PHONY: all clean test test-scripts test-logic logic-figures convert crossed star sine layout layout-png plots
 
 LAYOUTS := build/layout/nesta_carray.gds build/layout/nesta_sampler.gds
 
@@ -175,6 +175,12 @@ star: all
 # the whole converter on a -0.5 dBFS sine at 61/128 of the sample rate, two mismatch samples at ff_hot
 sine: all
 	signoff sim tests/cases/sine.toml sine --corner ff_hot --samples 2 -j 2 --out build/sine
+
+# the datasheet's plots in doc/ from a sign-off output folder: build/signoff/nesta after signoff run,
+# or the --out folder of signoff sim; LINEARITY names the tables of the linearity record
+plots:
+	@test -n "$(DIR)" || { echo "usage: make plots DIR=folder [ONLY=plot] [LINEARITY=tables]" >&2; exit 1; }
+	tclsh scripts/plots.tcl $(DIR) -out doc $(if $(ONLY),-only $(ONLY)) $(foreach table,$(LINEARITY),-linearity $(table))
 
 clean:
 	rm -rf $(BUILD) build/model

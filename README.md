@@ -132,6 +132,11 @@ minutes of one thread. `make layout` alone draws the array and the sampler into 
 (Magic, a few seconds), and `make layout-png` redraws their pictures in `doc/` (KLayout's Python
 module, `PYTHON_EXE`).
 
+`make plots DIR=build/signoff/nesta` redraws the datasheet's plots in `doc/` from the sign-off's
+output folder (or from the `--out` folder of a `signoff sim`), with gnuplot. `LINEARITY=` names the
+DNL and INL tables of the linearity record, and `ONLY=` one plot (ramp, spectrum, skew, offset,
+power or linearity). A plot whose input is missing fails with its reason.
+
 Three records are make targets outside CI: `make sine` (the sine record above, two runs of 13
 minutes on this machine, 22 on the previous one), `make crossed` (the crossed corners, 14 minutes on
 six threads here, about 100 minutes of CPU on the previous machine) and `make star` (the star's
@@ -144,11 +149,11 @@ share, under a minute). Their results go to `build/sine`, `build/crossed` and `b
 | spice/ | one subcircuit a file: the eight leaf cells, `nesta_channel`, `nesta_core`, and the co-simulation wrapper of the logic |
 | rtl/ | the logic in SystemVerilog: `nesta_seq`, `nesta_ring`, `nesta_out`, `nesta_logic`, the d_cosim wrapper `nesta_cosim` |
 | benches/ | ngspice decks: ramp, sine, skew, offset, cmpstress, settle, power, rampdrv, logic_probe, star, and the drawn cells' own carray and sampler; `lib/` holds the converter instance and bench drivers |
-| scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist), SNDR, and the word printer |
+| scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist), SNDR, the word printer, and the datasheet's plots |
 | tests/ | Tcl tests of the measurements (`tests/run.tcl`), logic benches (`tests/logic/`), planted faults (`tests/faults/`), project inputs (`tests/cases/`: netlists and tables of the tests, the crossed-corner, sine and star configurations) |
 | layout/ | one Magic script for each drawn cell, `nesta_carray` and `nesta_sampler` |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, the design failures, the drawn cells (`layout.rst`) and their pictures, which `make layout-png` generated with `scripts/layout_png.py` |
+| doc/ | the datasheet (`datasheet.rst`) and its plots, which `make plots` draws with `scripts/plots.tcl`, the design review table, the design failures, the drawn cells (`layout.rst`) and their pictures, which `make layout-png` generated with `scripts/layout_png.py` |
 
 ## Run times
 
