@@ -156,7 +156,8 @@ Operating conditions
      - 0
      -
      - VDD
-     - V, with the common mode in range; such an input gives code 0 or 31
+     - V, with the common mode in range. Such an input gives code 0 or 31 (see
+       comparator_overrange_headroom under What is not met).
 
 The figures below are given at three corners, each with the kit's mismatch models where a row
 takes samples.
@@ -600,8 +601,8 @@ channel makes five decisions on its held value::
    code     = d_0 d_1 d_2 d_3 d_4 (MSB first)
 
 Here T is 10 ns, x is the differential input, e_j is a Gaussian draw of sigma sigma_n from a fixed
-seed, and m_j is the fall of the top-plate common mode before decision j in 1-unit steps, so the
-comparator offset is interpolated by common mode between its two measured ends. SNDR is taken from
+seed, and m_j is the fall of the top-plate common mode before decision j in 1-unit steps, by which
+the comparator offset is interpolated between its two measured ends. SNDR is taken from
 a 128-point DFT of the words without a window, with the input in bin 61, as the signal power over
 the power of every other bin but DC.
 
@@ -676,7 +677,7 @@ words where each differs from an ideal quantizer, because two error patterns can
 Linearity
 ---------
 
-Full linearity is a record of the model, because 128 transistor words give only 32 codes a
+Full linearity is a record of the model, because a 128-word transistor run gives only 32 words a
 channel. ``make linearity`` runs the model on the extracted parameters with a ramp from -0.55 V to
 +0.55 V, which overdrives both ends, and 4096 words a channel, about 116 hits a code (a resolution
 near 0.01 LSB). DNL is the width of codes 1 to 30 from their share of the hits, with the end codes
