@@ -8,7 +8,7 @@ RTL       := $(wildcard rtl/*.sv)
 LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
 .PHONY: all clean test test-scripts test-logic logic-figures convert crossed star sine layout layout-png \
-	linearity model-check
+	linearity model-check plots
 
 LAYOUTS := build/layout/nesta_carray.gds build/layout/nesta_sampler.gds
 
@@ -192,6 +192,12 @@ model-check: all
 	rm -rf build/model-check
 	signoff sim signoff/nesta.toml model --corner tt --samples 0 --out build/model-check > build/model-check.log 2>&1
 	tclsh scripts/model_check.tcl build/model-check/spec/model/tt/command.log
+
+# the datasheet's plots in doc/ from a sign-off output folder: build/signoff/nesta after signoff run,
+# or the --out folder of signoff sim; LINEARITY names the tables of the linearity record
+plots:
+	@test -n "$(DIR)" || { echo "usage: make plots DIR=folder [ONLY=plot] [LINEARITY=tables]" >&2; exit 1; }
+	tclsh scripts/plots.tcl $(DIR) -out doc $(if $(ONLY),-only $(ONLY)) $(foreach table,$(LINEARITY),-linearity $(table))
 
 clean:
 	rm -rf $(BUILD) build/model
