@@ -1,17 +1,21 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(STDCELL)/spice/sg13g2_stdcell.spice
 
 BUILD     := build/logic
 RTL       := $(wildcard rtl/*.sv)
 LOGIC_RTL := $(filter-out rtl/nesta_cosim.sv,$(RTL))
 
-.PHONY: all clean test test-scripts test-logic logic-figures convert crossed star sine layout layout-png
+FLOW_HOME    ?= /opt/orfs/flow
+FLOW_WORK    := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/nesta_logic/base
+FLOW_REPORTS := $(FLOW_WORK)/reports/ihp-sg13g2/nesta_logic/base
+
+.PHONY: all clean test test-scripts test-logic logic-figures flow flow-figures convert crossed star sine layout layout-png
 
 LAYOUTS := build/layout/nesta_carray.gds build/layout/nesta_sampler.gds
 
-all: $(BUILD)/nesta_cosim.so $(BUILD)/nesta_logic_cells.spice $(LAYOUTS)
+all: $(BUILD)/nesta_cosim.so $(FLOW_WORK)/nesta_logic_cells.spice $(LAYOUTS)
 
 # verilator library for d_cosim
 # vlnggen names its output after a .v source, and with .sv sources alone it writes .so
@@ -36,29 +40,47 @@ $(BUILD)/stdcell_pins.v: $(CELLS)
 		printf "(* blackbox *)\nmodule %s(%s);\n%sendmodule\n", $$2, list, decl; \
 	}' $< > $@
 
-# synthesis against the typical liberty
-# abc's scratch files and yosys's history go to build, which is all the build may write
-$(BUILD)/nesta_logic_net.v: $(LOGIC_RTL)
-	mkdir -p $(BUILD)/tmp
-	TMPDIR=$(abspath $(BUILD)/tmp) XDG_STATE_HOME=$(abspath $(BUILD)/tmp) yosys -q -l $(BUILD)/synth.log -p " \
-		read_liberty -lib $(LIBERTY); \
-		read_slang -D NESTA_CELLS --top nesta_logic $(LOGIC_RTL); \
-		synth -top nesta_logic -flatten; \
-		dfflibmap -liberty $(LIBERTY); \
-		opt; \
-		abc -liberty $(LIBERTY); \
-		opt_clean -purge; \
+# the stock OpenROAD flow, run from its own work folder so that nothing is written into FLOW_HOME
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: $(LOGIC_RTL) $(wildcard flow/*)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	start=$$(date +%s); \
+	$(MAKE) -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+		WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=2 PDK_ROOT=$(PDK_ROOT) finish \
+		> $(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }; \
+	echo "flow: $$(( $$(date +%s) - start )) s, logs in $(FLOW_WORK)"
+
+# final timing of the routed logic, one session for each corner with only its own Liberty loaded
+define flow_timing
+	cd $(FLOW_WORK)/timing && NESTA_CORNER=$(1) NESTA_LIBERTY=$(STDCELL)/lib/$(2) \
+		NESTA_ODB=$(abspath $(FLOW_RESULTS))/6_final.odb NESTA_SDC=$(abspath flow/constraint.sdc) \
+		NESTA_RULES=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules \
+		NESTA_DRC=$(abspath $(FLOW_REPORTS))/5_route_drc.rpt NESTA_OUT=$(1).txt \
+		openroad -exit -no_init -threads 1 $(abspath flow/timing.tcl) > $(1).log 2>&1 \
+		|| { tail -n 20 $(1).log >&2; exit 1; }
+endef
+
+# figures of the flow for the sign-off; without a routed result it fails
+flow-figures:
+	test -f $(FLOW_RESULTS)/6_final.odb || { echo "no routed logic in $(FLOW_RESULTS): make flow" >&2; exit 1; }
+	rm -rf $(FLOW_WORK)/timing
+	mkdir -p $(FLOW_WORK)/timing
+	$(call flow_timing,slow,sg13g2_stdcell_slow_1p08V_125C.lib)
+	$(call flow_timing,fast,sg13g2_stdcell_fast_1p32V_m40C.lib)
+	tclsh scripts/flow_figures.tcl $(FLOW_WORK)/timing
+
+# The routed netlist as a subcircuit for the power bench, with the kit's cells taking VDD VSS last
+# and the ports named and ordered as in the cosim subcircuit. The flow's 6_final.v leaves out the
+# filler cells (sg13g2_fill_*), which have no transistors.
+$(FLOW_WORK)/nesta_logic_cells.spice: $(FLOW_RESULTS)/6_final.odb $(BUILD)/stdcell_pins.v Makefile
+	XDG_STATE_HOME=$(abspath $(FLOW_WORK)) yosys -q -p "read_verilog -lib $(BUILD)/stdcell_pins.v; \
+		read_verilog $(FLOW_RESULTS)/6_final.v; \
+		hierarchy -top nesta_logic; \
 		rename -hide w:* i:* o:* %d %d; \
 		rename -hide c:*; \
-		opt_clean -purge; \
-		tee -o $(BUILD)/synth_stat.txt stat -liberty $(LIBERTY); \
-		write_verilog -noattr $@"
-
-# the kit's cells take VDD VSS last, and ports are named as in the cosim subckt
-$(BUILD)/nesta_logic_cells.spice: $(BUILD)/nesta_logic_net.v $(BUILD)/stdcell_pins.v Makefile
-	XDG_STATE_HOME=$(abspath $(BUILD)/tmp) yosys -q -p "read_verilog -lib $(BUILD)/stdcell_pins.v; read_verilog $<; \
-		hierarchy -top nesta_logic; \
-		write_spice -big_endian -pos VDD -neg VSS $(BUILD)/nesta_logic_raw.spice"
+		write_spice -big_endian -pos VDD -neg VSS $(FLOW_WORK)/nesta_logic_raw.spice"
 	awk 'BEGIN { \
 		print ".subckt nesta_logic CK RST_N EN4 EN3 EN2 EN1 EN0 CMP4 CMP3 CMP2 CMP1 CMP0"; \
 		printf "+ PHASE"; \
@@ -85,13 +107,13 @@ $(BUILD)/nesta_logic_cells.spice: $(BUILD)/nesta_logic_net.v $(BUILD)/stdcell_pi
 					net = part[1] part[2]; \
 			} else { \
 				gsub(/\./, "_", net); \
-				if (net ~ /^_/) net = "n" net; \
+				if (net ~ /^[_0-9]/) net = "n" net; \
 			} \
 			line = line " " net; \
 		} \
 		print line " VDD VSS " $$NF; \
 	} \
-	END { print ".ends" }' $(BUILD)/nesta_logic_raw.spice > $@
+	END { print ".ends" }' $(FLOW_WORK)/nesta_logic_raw.spice > $@
 
 # the bench runs under Icarus and under Verilator, which the co-simulation uses
 test-logic:
@@ -170,4 +192,4 @@ sine: all
 	signoff sim tests/cases/sine.toml sine --corner ff_hot --samples 2 -j 2 --out build/sine
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(FLOW_WORK)

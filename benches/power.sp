@@ -1,9 +1,12 @@
-nesta power: whole converter at 100 MS/s with the logic as sg13g2_stdcell transistors, spare disabled
+nesta power: whole converter at 100 MS/s with the routed logic as sg13g2_stdcell transistors, spare disabled
 .include $ROOT/spice/nesta_core.spice
 .include $ROOT/spice/nesta_channel.spice
-.include $ROOT/build/logic/nesta_logic_cells.spice
 .include $ROOT/benches/lib/drivers.spice
 .include sg13g2_stdcell.spice
+
+* the logic as routed by the flow, clock tree included; its filler cells have no transistors and
+* are left out
+.include $ROOT/build/flow/nesta_logic_cells.spice
 
 * from power-up: supplies ramp in 4 ns and the run starts from all nodes at zero, because the
 * operating point of the whole converter does not converge at ss_cold
