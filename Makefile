@@ -46,7 +46,7 @@ $(BUILD)/stdcell_pins.v: $(CELLS)
 # the stock OpenROAD flow, run from its own work folder so that nothing is written into FLOW_HOME
 flow: $(FLOW_RESULTS)/6_final.odb
 
-$(FLOW_RESULTS)/6_final.odb: $(LOGIC_RTL) $(wildcard flow/*)
+$(FLOW_RESULTS)/6_final.odb: $(LOGIC_RTL) $(filter-out flow/timing.tcl,$(wildcard flow/*))
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
 	start=$$(date +%s); \
@@ -201,7 +201,7 @@ sine: all
 
 # code-density linearity of the model on the parameters that the model bench extracts at each
 # corner (two mismatch samples, the fewest that signoff draws); tables and figures in build/linearity
-linearity: all
+linearity: $(BUILD)/nesta_cosim.so $(LAYOUTS) $(MODEL)
 	rm -rf build/linearity
 	signoff sim signoff/nesta.toml model --corner tt,ss_cold,ff_hot --samples 2 -j 6 --out build/linearity
 	for run in build/linearity/spec/model/*/; do \
@@ -210,7 +210,7 @@ linearity: all
 	done
 
 # the model bench once at tt without mismatch, its thresholds against the comparator's symmetry
-model-check: all
+model-check: $(BUILD)/nesta_cosim.so $(LAYOUTS) $(MODEL)
 	rm -rf build/model-check
 	signoff sim signoff/nesta.toml model --corner tt --samples 0 --out build/model-check > build/model-check.log 2>&1
 	tclsh scripts/model_check.tcl build/model-check/spec/model/tt/command.log

@@ -55,7 +55,8 @@ row, at each corner, with the row's mismatch samples).
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | 0.041 LSB | 0.040 LSB | 0.043 LSB | carray |
 | Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.09 ps | 1.43 ps | 1.08 ps | sampler |
-| Model SNDR, agreement, flow slack | 27 dB, 1.5 dB, 0 ns | not built | | | |
+| Model SNDR, agreement | 27 dB, 1.5 dB | not built | | | |
+| Logic setup and hold slack at slow and fast, violations (`make flow`, commit 218f114) | 0 ns, 0 ns, 0 | 0.033 ns, 0.103 ns, 0 | | | flow |
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
@@ -130,7 +131,9 @@ ngspice with the logic co-simulated through d_cosim and Verilator and the drawn 
 prints each word with its sampling time, input, ideal code and channel. It takes about 10 to 23
 minutes of one thread. `make layout` alone draws the array and the sampler into `build/layout/`
 (Magic, a few seconds), and `make layout-png` redraws their pictures in `doc/` (KLayout's Python
-module, `PYTHON_EXE`).
+module, `PYTHON_EXE`). `make flow` places and routes the logic with the stock OpenROAD flow into
+`build/flow/` (4 minutes on two cores, also part of `make all`), and `make -s flow-figures` prints
+its slack at the slow and fast corners and its violations (`doc/flow.rst`).
 
 `make plots DIR=build/signoff/nesta` redraws the datasheet's plots in `doc/` from the sign-off's
 output folder (or from the `--out` folder of a `signoff sim`), with gnuplot. `LINEARITY=` names the
@@ -149,11 +152,13 @@ share, under a minute). Their results go to `build/sine`, `build/crossed` and `b
 | spice/ | one subcircuit a file: the eight leaf cells, `nesta_channel`, `nesta_core`, and the co-simulation wrapper of the logic |
 | rtl/ | the logic in SystemVerilog: `nesta_seq`, `nesta_ring`, `nesta_out`, `nesta_logic`, the d_cosim wrapper `nesta_cosim` |
 | benches/ | ngspice decks: ramp, sine, skew, offset, cmpstress, settle, power, rampdrv, logic_probe, star, and the drawn cells' own carray and sampler; `lib/` holds the converter instance and bench drivers |
-| scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist), SNDR, the word printer, and the datasheet's plots |
-| tests/ | Tcl tests of the measurements (`tests/run.tcl`), logic benches (`tests/logic/`), planted faults (`tests/faults/`), project inputs (`tests/cases/`: netlists and tables of the tests, the crossed-corner, sine and star configurations) |
+| model/ | the real-number model of the converter, `nesta_model.sv` |
+| scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist), SNDR, the model's parameter extraction, runner, linearity and word comparison, the flow figures, the word printer, and the datasheet's plots |
+| flow/ | the logic's stock OpenROAD flow: its settings, SDC, hooks and the final timing script |
+| tests/ | Tcl tests of the measurements (`tests/run.tcl`), logic benches (`tests/logic/`), planted faults (`tests/faults/`), project inputs (`tests/cases/`: netlists and tables of the tests, the model's parameter files, the crossed-corner, sine and star configurations) |
 | layout/ | one Magic script for each drawn cell, `nesta_carray` and `nesta_sampler` |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet (`datasheet.rst`) and its plots, which `make plots` draws with `scripts/plots.tcl`, the design review table, the design failures, the drawn cells (`layout.rst`) and their pictures, which `make layout-png` generated with `scripts/layout_png.py` |
+| doc/ | the datasheet (`datasheet.rst`) and its plots, which `make plots` draws with `scripts/plots.tcl`, the design review table, the design failures, the logic flow (`flow.rst`), the drawn cells (`layout.rst`) and their pictures, which `make layout-png` generated with `scripts/layout_png.py` |
 
 ## Run times
 
