@@ -625,14 +625,18 @@ beside its log. No parameter is read from a transistor run's output words.
        gain g_k.
    * - cfirst_k, clast_k
      - Threshold searches in the conversion state, in which the channel samples a known input
-       through its normal sequence and decides at that decision's own common mode.
+       through its normal sequence and decides at that decision's own common mode. The ramp
+       conversions (codes 16 and 15) bracket each threshold, three more conversions halve the
+       bracket, and the threshold is the middle of the last bracket, 3.4 to 3.6 mV wide at the
+       first decision and 0.6 to 2.5 mV at the last.
    * - sigma_n
      - Output noise of the preamplifier from .noise, integrated to 2 GHz (a latch integrating for
        about 0.25 ns) and referred to the input. It is an estimate, because ngspice has no
        periodic noise analysis and leaves out the latch's own noise.
 
-The agreement bench runs the 128-word transistor sine and the parameter extraction in one ngspice
-process, on one mismatch sample, and prints the difference of the two SNDR figures. It also counts,
+The agreement bench runs the 128-word transistor sine and the parameter extraction in one
+transient, the extraction starting 128 slots after the sine's first word, so both see one mismatch
+sample. It prints the difference of the two SNDR figures. It also counts,
 on the same 128 sampling instants, the words where the model and the transistors differ and the
 words where each differs from an ideal quantizer, because two error patterns can give one SNDR.
 
@@ -682,35 +686,41 @@ channel. ``make linearity`` runs the model on the extracted parameters with a ra
 +0.55 V, which overdrives both ends, and 4096 words a channel, about 116 hits a code (a resolution
 near 0.01 LSB). DNL is the width of codes 1 to 30 from their share of the hits, with the end codes
 left out. INL is taken end-point at the lower threshold of each code, so it is zero at code 1. Each
-channel and the interleaved converter are given, with any missing code.
+channel and the interleaved converter are given, with any missing code. The table comes from
+``make linearity`` on commit a23c236: the model bench at each corner with two mismatch samples, and
+the model run on each sample's parameters. No code is missing in any run. The largest DNL sits at
+codes 7, 23 and 24, beside the steps where the 8-unit weight switches, and comes from the bit
+weights that the model bench reads, which are about 3% above nominal for the 4-unit weight and 4%
+below for the 2-unit weight (*Design failures*, 'Model words apart from the transistor words'). The
+transistor ramp bench cannot resolve such a DNL, and the record took 6.7 minutes on six threads.
 
 .. list-table::
    :header-rows: 1
 
-   * - Largest DNL, INL and missing codes
+   * - Largest abs(DNL) and abs(INL) in LSB, worse of two samples
      - tt
      - ss_cold
      - ff_hot
    * - channel 0
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - DNL 0.26, INL 0.28
+     - DNL 0.42, INL 0.42
+     - DNL 0.19, INL 0.19
    * - channel 1
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - DNL 0.28, INL 0.28
+     - DNL 0.44, INL 0.42
+     - DNL 0.27, INL 0.20
    * - channel 2
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - DNL 0.27, INL 0.29
+     - DNL 0.43, INL 0.43
+     - DNL 0.21, INL 0.20
    * - channel 3
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - DNL 0.28, INL 0.31
+     - DNL 0.47, INL 0.45
+     - DNL 0.21, INL 0.23
    * - interleaved, EN = 01111
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - DNL 0.26, INL 0.27
+     - DNL 0.39, INL 0.42
+     - DNL 0.22, INL 0.19
 
 .. figure:: nesta_linearity_tt.png
 

@@ -326,3 +326,38 @@ switches at 1.2 um the same crossings read -24.7 and -23.5 mV (commit 9648d61); 
 were kept, because they hold the words at ss_cold within 0.56 LSB of the ideal transfer instead of
 1.13 LSB. That note's attempts on the S_T and STB drivers were run at the locked corners only. The case is listed in
 ``signoff/pending`` (key ``crossed_corners``), and the locked corners read -17 to -19 mV.
+
+Model bench over its six minutes
+--------------------------------
+The first extraction deck searched each threshold in five rounds from a bracket of +/-24 mV and
+reset its ramps in 50 ps. Two samples at tt in parallel took 522 s of transient each (10,174 time
+points, ``signoff sim signoff/nesta.toml model --corner tt --samples 2``), against the plan's six
+minutes for the whole bench. Three changes brought it to 325 to 345 s (7,112 to 7,145 points):
+
+- the ramp resets slowed to 1 ns, which changed neither the reads nor the time points much;
+- the conversions of the ramps themselves taken as the first bracket of each threshold, because
+  the rising ramp's conversion gives code 16 and the falling one code 15, so each threshold lies
+  between their reads, and three search rounds in place of five; the first decision's threshold is
+  then known within 3.4 to 3.6 mV and the last within 0.6 to 2.5 mV;
+- the agreement bench's extraction continued in the sine run's own transient 128 slots later,
+  instead of a reset and a second start from power-up.
+
+With eight other runs on the machine the agreement bench still took 24.5 minutes for two samples in
+parallel, against its 21-minute budget. The times of the final CI run are in the README.
+
+Model words apart from the transistor words
+-------------------------------------------
+On the agreement bench at tt (two samples, ``signoff sim signoff/nesta.toml agree --corner tt
+--samples 2``) the model and the transistor run differ on 20 and 14 of 128 words, while each is off
+an ideal quantizer on about 20. The SNDR figures agree within 0.56 and 0.21 dB. Each parameter
+of the model was set in turn to its nominal value and the model run again on the same words: the
+thresholds, offsets, instants and noise moved the count by at most two words, and the bit weights
+set to the gain times the nominal ratios (16, 8, 4, 2, 1 of 32) left 8 and 3 words apart. The steps
+that the bench reads on the top plates are about 3% above nominal for the 4-unit weight and 4%
+below for the 2-unit weight on both sides of every channel, while the carray bench reads the drawn
+weights within 0.04 LSB. The plates still move by 0.3 to 0.6 mV between the read and the strobe,
+which explains a part of it; the rest is not explained yet, and the model keeps the weights that
+it reads. The same weights give the model's linearity record its largest DNL, 0.17 to 0.47 LSB at
+codes 7, 23 and 24 (``make linearity``, two samples at each corner, the most at ss_cold), beside the
+steps where the 8-unit weight switches; the transistor ramp bench cannot resolve that below about
+0.5 LSB.
