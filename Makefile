@@ -43,7 +43,7 @@ $(BUILD)/stdcell_pins.v: $(CELLS)
 # the stock OpenROAD flow, run from its own work folder so that nothing is written into FLOW_HOME
 flow: $(FLOW_RESULTS)/6_final.odb
 
-$(FLOW_RESULTS)/6_final.odb: $(LOGIC_RTL) $(wildcard flow/*)
+$(FLOW_RESULTS)/6_final.odb: $(LOGIC_RTL) $(filter-out flow/timing.tcl,$(wildcard flow/*))
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
 	start=$$(date +%s); \

@@ -62,7 +62,9 @@ CDOUT1 dout1 0 5f
 CDOUT0 dout0 0 5f
 CDVALID dvalid 0 5f
 
-.option reltol=1e-3 method=trap
+* KLU gave the same figures to every printed digit as SPARSE, in 991 s against 1,292 s with the
+* routed logic
+.option reltol=1e-3 method=trap klu
 .save i(VDD) i(VDDL) i(VDDIO) i(VREF) v(dvalid)
 
 * two whole rotations of four channels once every channel converts

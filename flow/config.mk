@@ -46,6 +46,6 @@ export FASTROUTE_TCL = $(NESTA_ROOT)/flow/fastroute.tcl
 export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export PRE_DETAIL_ROUTE_TCL = $(NESTA_ROOT)/flow/fill.tcl
 
-# CMP and SLOT_NEXT gate the clock of latches ahead of the port budgets' reference pin, where the
-# metrics' report_checks -from never ends
+# The metrics' report_checks did not end after global routing (39 minutes of CPU) on a run whose
+# port budgets took the enable of BIT0, a latch clocked through a gate of SLOT_NEXT, as reference
 export SKIP_REPORT_METRICS = 1

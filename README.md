@@ -55,7 +55,8 @@ row, at each corner, with the row's mismatch samples).
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | 0.041 LSB | 0.040 LSB | 0.043 LSB | carray |
 | Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.09 ps | 1.43 ps | 1.08 ps | sampler |
-| Model SNDR, agreement, flow slack | 27 dB, 1.5 dB, 0 ns | not built | | | |
+| Model SNDR, agreement | 27 dB, 1.5 dB | not built | | | |
+| Logic setup and hold slack at slow and fast, violations (`make flow`, commit 218f114) | 0 ns, 0 ns, 0 | 0.033 ns, 0.103 ns, 0 | | | flow |
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
@@ -130,7 +131,9 @@ ngspice with the logic co-simulated through d_cosim and Verilator and the drawn 
 prints each word with its sampling time, input, ideal code and channel. It takes about 10 to 23
 minutes of one thread. `make layout` alone draws the array and the sampler into `build/layout/`
 (Magic, a few seconds), and `make layout-png` redraws their pictures in `doc/` (KLayout's Python
-module, `PYTHON_EXE`).
+module, `PYTHON_EXE`). `make flow` places and routes the logic with the stock OpenROAD flow into
+`build/flow/` (4 minutes on two cores, also part of `make all`), and `make -s flow-figures` prints
+its slack at the slow and fast corners and its violations (`doc/flow.rst`).
 
 Three records are make targets outside CI: `make sine` (the sine record above, two runs of 13
 minutes on this machine, 22 on the previous one), `make crossed` (the crossed corners, 14 minutes on
@@ -144,11 +147,12 @@ share, under a minute). Their results go to `build/sine`, `build/crossed` and `b
 | spice/ | one subcircuit a file: the eight leaf cells, `nesta_channel`, `nesta_core`, and the co-simulation wrapper of the logic |
 | rtl/ | the logic in SystemVerilog: `nesta_seq`, `nesta_ring`, `nesta_out`, `nesta_logic`, the d_cosim wrapper `nesta_cosim` |
 | benches/ | ngspice decks: ramp, sine, skew, offset, cmpstress, settle, power, rampdrv, logic_probe, star, and the drawn cells' own carray and sampler; `lib/` holds the converter instance and bench drivers |
-| scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist), SNDR, and the word printer |
+| scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist), SNDR, the flow figures, and the word printer |
+| flow/ | the logic's stock OpenROAD flow: its settings, SDC, hooks and the final timing script |
 | tests/ | Tcl tests of the measurements (`tests/run.tcl`), logic benches (`tests/logic/`), planted faults (`tests/faults/`), project inputs (`tests/cases/`: netlists and tables of the tests, the crossed-corner, sine and star configurations) |
 | layout/ | one Magic script for each drawn cell, `nesta_carray` and `nesta_sampler` |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table, the design failures, the drawn cells (`layout.rst`) and their pictures, which `make layout-png` generated with `scripts/layout_png.py` |
+| doc/ | the design review table, the design failures, the logic flow (`flow.rst`), the drawn cells (`layout.rst`) and their pictures, which `make layout-png` generated with `scripts/layout_png.py` |
 
 ## Run times
 
@@ -168,6 +172,10 @@ of the two.
 | settle, rampdrv, cmpstress, one corner | settle 75 to 82 s, median 77 s; rampdrv 7 to 8 s, median 7 s; cmpstress 12 s | 99 s, 10 s, 15 s | |
 | carray and sampler benches, one sample | carray 0 to 1 s, median 1 s; sampler 37 to 51 s, median 42 s | | |
 | CI, every configuration | 2,023 s (34 min) | 3,187 to 3,570 s | 45 min, aiming at 30 |
+
+With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
+991 s at tt beside other runs (1,292 s without KLU, with the same figures), over the plan's 10
+minutes; `doc/flow.rst` gives both runs.
 
 The ramp deck sets `xtrtol=7` and KLU. On one ramp run at tt, side by side with seven other runs,
 they took the transient analysis from 2,285 s and 54,542 time points to 1,350 s and 27,044 time
