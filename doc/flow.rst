@@ -16,7 +16,7 @@ bench. The flow's own files are in ``flow/``.
    * - ``flow/config.mk``
      - design, corners, floorplan, clock tree, repair and routing settings
    * - ``flow/constraint.sdc``
-     - clocks, derates, port budgets and the three timing exceptions
+     - clocks, derates, port budgets and the two timing exceptions
    * - ``flow/pre_cts.tcl``, ``flow/post_cts.tcl``
      - hooks around the clock tree
    * - ``flow/tracks.tcl``, ``flow/fastroute.tcl``, ``flow/fill.tcl``
@@ -82,8 +82,8 @@ sign-off's SDC helper). Inputs are driven by ``sg13g2_buf_4`` and every output c
 
 The comparator is sized to decide within 1 ns at ss_cold. The offset bench at ss_cold decides on
 1 mV in 0.86 ns (``signoff sim signoff/nesta.toml offset --corner ss_cold --samples 0``), so CMP
-has 0.64 ns of margin inside its budget. The switch controls launched at CK rising thus have 2 ns,
-and the DAC 0.5 ns before the strobe. Note that the co-simulated benches give the logic the delay
+has 0.64 ns of margin inside its budget. The switch controls, launched at CK rising, have 2 ns,
+which leaves the DAC 0.5 ns before the strobe. Note that the co-simulated benches give the logic the delay
 of one cell, so this budget is held by the flow and not by a transistor bench. ENL has no budget
 because it follows EN while RST_N is low and holds from the release, so no clock launches it. The
 paths from EN into the enable latches and from the latches to ``run`` are unclocked for the same
@@ -115,11 +115,11 @@ Liberty for both). The clock tree is built with CKS and CKM deleted (``pre_cts.t
 tree builder gives a generated clock a tree of its own from the gate's output and left the gated
 registers about 0.9 ns behind the others at the slow corner. Without them it balances through the
 gates. ``post_cts.tcl`` then reads the whole SDC again with the tree built and repairs setup only.
-In one session with both corners, the generated clocks' latencies mix the corners. On the routed
-result, the removal check of RST_N at ``SLOT_TOKEN`` of channel 2 reads 0.08 ns there, against 0.36
-and 0.74 ns with the fast and the slow corner alone, so the flow's hold repair would chase misses
-that neither corner has. Hold is therefore left to the final timing, which times each corner alone. There is no repair after global
-routing.
+In one session with both corners, the generated clocks' latencies mix the corners. In such a
+session the routed result's removal check of RST_N at ``SLOT_TOKEN`` of channel 2 reads 0.08 ns,
+against 0.36 and 0.74 ns with the fast and the slow corner alone, so the flow's hold repair would
+chase misses that neither corner has. Hold is therefore left to the final timing, which times each
+corner alone. There is no repair after global routing.
 
 The tree uses ``CTS_CLUSTER_SIZE = 8`` and ``CTS_BUF_DISTANCE = 100``, because the Liberty's fanout
 limit of 8 also holds on clock nets. The tracks are on the cells' grid (0.48 um in x, 0.42 um in y
@@ -144,7 +144,8 @@ unrouted signal nets. A figure that cannot be read, or a path report that disagr
 Results
 -------
 
-``make flow`` from an empty ``build`` folder and then ``make -s flow-figures``, at commit 218f114:
+``make flow`` from an empty ``build`` folder and then ``make -s flow-figures``, at commits 218f114
+and 24acd9d, gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +162,7 @@ Results
    * - worst hold slack
      - 0.332 ns (DVALID)
      - 0.103 ns (DVALID)
-   * - router, antenna and routing violations
+   * - router markers, antenna violations, unrouted nets
      - 0
      - 0
 
@@ -171,14 +172,15 @@ Results
    * - Layout
      - Value
    * - standard cells
-     - 470 (14 flip-flops, 32 latches, 2 clock gates, 39 clock buffers and inverters, 138 repair
-       buffers)
+     - 470 (14 flip-flops, 32 latches, 2 clock gates, 245 gates and inverters, 39 clock buffers
+       and inverters, 138 buffers inserted by the flow, 83 of them at the ports)
    * - cell area
      - 5,505 um2, 42% of the 12,955 um2 core
    * - die
      - 149.9 by 149.9 um
    * - flow time
-     - 240 s with ``NUM_CORES=2`` (detailed routing 130 s), 3 s for ``flow-figures``
+     - 240 s and 156 s with ``NUM_CORES=2`` at the two commits (detailed routing 130 s and 84 s),
+       3 s for ``flow-figures``
 
 Power bench
 -----------
@@ -203,13 +205,17 @@ out, and the routed wires carry no parasitics.
      - 0.903
      - 0.517
      - 1,292 s
-   * - routed netlist with KLU
+   * - routed netlist with KLU, side by side with the run above
      - 0.903
      - 0.517
      - 991 s
+   * - routed netlist with KLU, commit 24acd9d
+     - 0.903
+     - 0.517
+     - 948 s
 
-The last two runs were made side by side and agree to every printed digit (0.90339 and 0.51732 mW),
-so the deck sets KLU. The logic's share doubles. The routed netlist has 470 cells against 256
-synthesised, among them 39 clock buffers and inverters that switch at 200 MHz and 83 port buffers.
-The row's 1.0 mW is still met. The deck now
-takes longer than the plan's 10 minutes, and the bench's time limit is 34 minutes.
+The runs with and without KLU agree to every printed digit (0.90339 and 0.51732 mW), so the deck
+sets KLU. The logic's share doubles. The routed netlist has 470 cells against 256 synthesised,
+among them 39 clock buffers and inverters that switch at 200 MHz and 83 port buffers. The row's
+1.0 mW is still met. The deck now takes longer than the plan's 10 minutes, and the bench's time
+limit is 34 minutes.

@@ -132,7 +132,7 @@ prints each word with its sampling time, input, ideal code and channel. It takes
 minutes of one thread. `make layout` alone draws the array and the sampler into `build/layout/`
 (Magic, a few seconds), and `make layout-png` redraws their pictures in `doc/` (KLayout's Python
 module, `PYTHON_EXE`). `make flow` places and routes the logic with the stock OpenROAD flow into
-`build/flow/` (4 minutes on two cores, also part of `make all`), and `make -s flow-figures` prints
+`build/flow/` (3 to 4 minutes on two cores, also part of `make all`), and `make -s flow-figures` prints
 its slack at the slow and fast corners and its violations (`doc/flow.rst`).
 
 Three records are make targets outside CI: `make sine` (the sine record above, two runs of 13
@@ -174,8 +174,8 @@ of the two.
 | CI, every configuration | 2,023 s (34 min) | 3,187 to 3,570 s | 45 min, aiming at 30 |
 
 With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
-991 s at tt beside other runs (1,292 s without KLU, with the same figures), over the plan's 10
-minutes; `doc/flow.rst` gives both runs.
+948 to 991 s at tt (1,292 s without KLU, with the same figures). That is over the
+plan's 10 minutes, and `doc/flow.rst` gives both runs.
 
 The ramp deck sets `xtrtol=7` and KLU. On one ramp run at tt, side by side with seven other runs,
 they took the transient analysis from 2,285 s and 54,542 time points to 1,350 s and 27,044 time
