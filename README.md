@@ -132,7 +132,7 @@ prints each word with its sampling time, input, ideal code and channel. It takes
 minutes of one thread. `make layout` alone draws the array and the sampler into `build/layout/`
 (Magic, a few seconds), and `make layout-png` redraws their pictures in `doc/` (KLayout's Python
 module, `PYTHON_EXE`). `make flow` places and routes the logic with the stock OpenROAD flow into
-`build/flow/` (4 minutes on two cores, also part of `make all`), and `make -s flow-figures` prints
+`build/flow/` (3 to 4 minutes on two cores, also part of `make all`), and `make -s flow-figures` prints
 its slack at the slow and fast corners and its violations (`doc/flow.rst`).
 
 `make plots DIR=build/signoff/nesta` redraws the datasheet's plots in `doc/` from the sign-off's
@@ -178,6 +178,10 @@ of the two.
 | settle, rampdrv, cmpstress, one corner | settle 75 to 82 s, median 77 s; rampdrv 7 to 8 s, median 7 s; cmpstress 12 s | 99 s, 10 s, 15 s | |
 | carray and sampler benches, one sample | carray 0 to 1 s, median 1 s; sampler 37 to 51 s, median 42 s | | |
 | CI, every configuration | 2,023 s (34 min) | 3,187 to 3,570 s | 45 min, aiming at 30 |
+
+With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
+948 to 991 s at tt (1,292 s without KLU, with the same figures). That is over the
+plan's 10 minutes, and `doc/flow.rst` gives both runs.
 
 The ramp deck sets `xtrtol=7` and KLU. On one ramp run at tt, side by side with seven other runs,
 they took the transient analysis from 2,285 s and 54,542 time points to 1,350 s and 27,044 time
