@@ -4,16 +4,18 @@ nesta model extraction: each channel's instant, gain, offset, bit weights and co
 .include $ROOT/spice/nesta_logic_cosim.spice
 .include $ROOT/benches/lib/drivers.spice
 
-* with_sine = 1 converts the 128-word sine of the sine bench first, and the extraction follows in
-* the same run 128 slots later, so both see one mismatch sample
+* with_sine = 1 converts the 128-word sine of the sine bench instead of the extraction. Both runs
+* have the same devices in the same order, so one seed gives them one mismatch sample.
 .param with_sine=0
 .csparam with_sine={with_sine}
+.param rounds=3
+.csparam rounds={rounds}
 .param spare=0
 .csparam spare={spare}
 .param fin={61/128*100e6}
 .param asine={with_sine*0.5*10**(-0.5/20)}
 .param phase={360/512-360*fin*40.76n}
-.param tstart={with_sine*1280n}
+.param ramps={1-with_sine}
 
 * from power-up, as in the ramp bench
 VDD vdd 0 pwl(0 0 4n {vdd})
@@ -27,19 +29,19 @@ RCK cks ck 50
 * differential input: sine, fast ramps and the search level
 * ramps: 0.1 V/ns through zero at the slot edges 0 to 3 rising and 4 to 7 falling, reset over 1 ns
 * in mid-slot; resets of 50 ps took twice the time points of the ramp bench
-* the sine stops 1 ns after its last word's sampling edge
 VSINE sine 0 sin(0 {asine} {fin} 0 0 {phase})
-VGATE gate 0 pwl(0 1 1311.5n 1 1312.5n 0)
-VRAMP ramp 0 pwl(0 0 35n 0 36n -0.45 45n 0.45 46n -0.45 55n 0.45 56n -0.45 65n 0.45 66n -0.45 75n 0.45
-+ 76n 0.45 85n -0.45 86n 0.45 95n -0.45 96n 0.45 105n -0.45 106n 0.45 115n -0.45 116n 0) td={tstart}
+VRAMP ramp 0 pwl(0 0 35n 0 36n {-0.45*ramps} 45n {0.45*ramps} 46n {-0.45*ramps} 55n {0.45*ramps}
++ 56n {-0.45*ramps} 65n {0.45*ramps} 66n {-0.45*ramps} 75n {0.45*ramps} 76n {0.45*ramps} 85n {-0.45*ramps}
++ 86n {0.45*ramps} 95n {-0.45*ramps} 96n {0.45*ramps} 105n {-0.45*ramps} 106n {0.45*ramps}
++ 115n {-0.45*ramps} 116n 0)
 
 * the search level steps between conversions; 0.5 ns edges
 VLEVEL levels 0 dc 0
 RLEVEL levels level 1k
 CLEVEL level 0 0.5p
 
-BINP srcp 0 v = 0.6 + (v(sine)*v(gate) + v(ramp) + v(level))/2
-BINN srcn 0 v = 0.6 - (v(sine)*v(gate) + v(ramp) + v(level))/2
+BINP srcp 0 v = 0.6 + (v(sine) + v(ramp) + v(level))/2
+BINN srcn 0 v = 0.6 - (v(sine) + v(ramp) + v(level))/2
 RINP srcp inp 50
 RINN srcn inn 50
 
@@ -57,7 +59,7 @@ BY4 dif4 0 v = v(xcore.tn4) - v(xcore.tp4)
 .options klu
 
 .save v(xcore.g) v(dvalid) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(srcp) v(srcn)
-+ v(rel4) v(rel3) v(rel2) v(rel1) v(rel0) v(vrefp) v(vdd) v(dif0) v(dif1) v(dif2) v(dif3) v(dif4)
++ v(rel4) v(rel3) v(rel2) v(rel1) v(rel0) v(vrefp) v(vdd) v(xcore.xbias.bias) v(dif0) v(dif1) v(dif2) v(dif3) v(dif4)
 + v(xcore.tp0) v(xcore.tn0) v(xcore.tp1) v(xcore.tn1) v(xcore.tp2) v(xcore.tn2)
 + v(xcore.tp3) v(xcore.tn3) v(xcore.tp4) v(xcore.tn4) v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4)
 
@@ -67,6 +69,30 @@ set wr_vecnames
 option numdgt=7
 set xtrtol=7
 
+* the bias reference depends on the sample's draws, so both runs print it
+if with_sine = 1
+  tran 0.1n 1345.76n 0 0.25n uic
+  rusage trantime tranpoints
+  let g = v(xcore.g)
+  let dvalid = v(dvalid)
+  let dout4 = v(dout4)
+  let dout3 = v(dout3)
+  let dout2 = v(dout2)
+  let dout1 = v(dout1)
+  let dout0 = v(dout0)
+  let srcp = v(srcp)
+  let srcn = v(srcn)
+  let rel0 = v(rel0)
+  let rel1 = v(rel1)
+  let rel2 = v(rel2)
+  let rel3 = v(rel3)
+  let rel4 = v(rel4)
+  wrdata sine.txt g dvalid dout4 dout3 dout2 dout1 dout0 srcp srcn rel0 rel1 rel2 rel3 rel4
+  meas tran bias find v(xcore.xbias.bias) at=35n
+  echo "draw $&bias"
+  quit
+end
+
 * Channel c converts slots c, c+4, c+8 and so on. Slots 0 to 7 carry the ramps, whose first and
 * last decisions bracket each threshold: the rising ramp's conversion gives code 16 and the falling
 * one code 15, so the plates sit about 0.6 LSB either side of the first threshold and of the last.
@@ -74,9 +100,8 @@ set xtrtol=7
 * last, halving the bracket once a conversion. The level of slot n is set 1 ns after the edge of
 * slot n-1, once the channel before has sampled. The last-decision search sits at the 16/17 step,
 * where the plates follow the rising ramp's residue.
-let e0 = 40.5e-9 + 1280e-9*with_sine
+let e0 = 40.5e-9
 let slot = 10e-9
-let rounds = 3
 let nsearch = 8*rounds
 let tend = e0 + (7 + nsearch)*slot + 31e-9
 let chans = vector(4)
@@ -206,23 +231,6 @@ end
 resume
 rusage trantime tranpoints
 
-if with_sine = 1
-  let g = v(xcore.g)
-  let dvalid = v(dvalid)
-  let dout4 = v(dout4)
-  let dout3 = v(dout3)
-  let dout2 = v(dout2)
-  let dout1 = v(dout1)
-  let dout0 = v(dout0)
-  let srcp = v(srcp)
-  let srcn = v(srcn)
-  let rel0 = v(rel0)
-  let rel1 = v(rel1)
-  let rel2 = v(rel2)
-  let rel3 = v(rel3)
-  let rel4 = v(rel4)
-  wrdata sine.txt g dvalid dout4 dout3 dout2 dout1 dout0 srcp srcn rel0 rel1 rel2 rel3 rel4
-end
 
 * the last round's decisions
 let n = nsearch
@@ -243,6 +251,9 @@ while n < 8 + nsearch
   echo "search $&c $&kind $&level $&yread $&decision"
   let n = n + 1
 end
+
+meas tran bias find v(xcore.xbias.bias) at=35n
+echo "draw $&bias"
 
 * reads of the ramp conversions, before each strobe
 foreach place 0 1 2 3

@@ -634,9 +634,10 @@ beside its log. No parameter is read from a transistor run's output words.
        about 0.25 ns) and referred to the input. It is an estimate, because ngspice has no
        periodic noise analysis and leaves out the latch's own noise.
 
-The agreement bench runs the 128-word transistor sine and the parameter extraction in one
-transient, the extraction starting 128 slots after the sine's first word, so both see one mismatch
-sample. It prints the difference of the two SNDR figures. It also counts,
+The agreement bench runs the 128-word transistor sine and the parameter extraction as two ngspice
+processes side by side, from one deck with the same seed, so that both have the same devices in the
+same order and one mismatch sample. Both print the bias node of ``nesta_bias``, which the draws
+move, and the bench stops if the two differ. It prints the difference of the two SNDR figures. It also counts,
 on the same 128 sampling instants, the words where the model and the transistors differ and the
 words where each differs from an ideal quantizer, because two error patterns can give one SNDR.
 

@@ -343,7 +343,13 @@ minutes for the whole bench. Three changes brought it to 325 to 345 s (7,112 to 
   instead of a reset and a second start from power-up.
 
 With eight other runs on the machine the agreement bench still took 24.5 minutes for two samples in
-parallel, against its 21-minute budget. The times of the final CI run are in the README.
+parallel, against its 21-minute budget, and a clean-clone CI run on this machine was on its way
+past 110 minutes, because its ramp and skew runs also took 1.8 times as long as in the CI run of
+commit 0364618. The agreement bench now runs the sine and the extraction as two ngspice processes
+side by side, with the same seed and the same deck, so the same devices in the same order; both
+print the bias node of ``nesta_bias``, which the draws move, and the bench stops if the two differ.
+The planted comparator fault runs the model bench with one search round instead of three
+(``make model-check``), and the three sign-off configurations run side by side in ``.ci/run``.
 
 Model words apart from the transistor words
 -------------------------------------------

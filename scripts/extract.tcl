@@ -1,6 +1,6 @@
 # model parameters of each channel from the extraction deck (benches/model.sp) and the comparator
 # noise deck (benches/noise.sp), run at the corner and mismatch sample that signoff gives, and the
-# model's SNDR on them; with agree, the transistor sine run first and the two records compared
+# model's SNDR on them; with agree, the transistor sine run beside it and the two records compared
 
 source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] agree.tcl]
@@ -58,8 +58,9 @@ proc extract::deck {path header netlist parameters} {
     return [join $lines \n]
 }
 
-# run in the folder, where the deck writes its tables
-proc extract::simulate {text folder name} {
+# run in the folder, where the deck writes its tables; with wait 0 the run goes on beside the
+# caller, and finish collects it
+proc extract::simulate {text folder name {wait 1}} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set channel [open $deck w]
@@ -67,9 +68,18 @@ proc extract::simulate {text folder name} {
     close $channel
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set pipe [open "|ngspice -b [list $deck] > [list $log] 2>@1" w]
     cd $here
-    if {$status} {
+    set run [list $pipe $deck $log]
+    if {!$wait} {
+        return $run
+    }
+    return [finish $run]
+}
+
+proc extract::finish {run} {
+    lassign $run pipe deck log
+    if {[catch {close $pipe} message]} {
         error "ngspice stopped on $deck: [lindex [split $message \n] 0]; see $log"
     }
     set channel [open $log r]
@@ -313,12 +323,32 @@ proc extract::environment {name} {
 }
 
 # the extraction deck at signoff's corner and sample; with sine, the sine comes first in the same run
+# the extraction at signoff's corner and sample, and with sine the 128-word sine beside it in a
+# second process, which has the same devices in the same order and so the same draws
 proc extract::run {folder {sine 0}} {
     variable root
     set spare [expr {[info exists ::env(SIGNOFF_SPARE)] ? $::env(SIGNOFF_SPARE) : 0}]
-    set text [deck [file join $root benches model.sp] [environment SIGNOFF_HEADER] \
-        [environment SIGNOFF_NETLIST] [dict create with_sine $sine spare $spare]]
-    return [simulate $text $folder extract]
+    set rounds [expr {[info exists ::env(SIGNOFF_ROUNDS)] ? $::env(SIGNOFF_ROUNDS) : 3}]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set deck [file join $root benches model.sp]
+    if {$sine} {
+        set transistor [simulate [deck $deck $header $netlist [dict create with_sine 1 spare $spare]] \
+            $folder sine 0]
+    }
+    set output [simulate [deck $deck $header $netlist [dict create spare $spare rounds $rounds]] $folder extract]
+    if {$sine} {
+        set sine_output [finish $transistor]
+        set draws [list [records $sine_output draw 1] [records $output draw 1]]
+        if {[llength [lindex $draws 0]] != 1 || [llength [lindex $draws 1]] != 1} {
+            error "no bias draw from both runs"
+        }
+        if {abs([lindex $draws 0 0] - [lindex $draws 1 0]) > 1e-6} {
+            error "the bias node reads [lindex $draws 0 0] V in the sine run and [lindex $draws 1 0] V in the extraction: two mismatch samples"
+        }
+        append output "\ndraw_sine [lindex $draws 0 0]\n"
+    }
+    return $output
 }
 
 # parameters and figures from the extraction's output, with the noise deck run at the common
@@ -372,7 +402,7 @@ proc extract::codes {words} {
     return $codes
 }
 
-# the model on the extracted parameters; with agree, the transistor sine words of the same run
+# the model on the extracted parameters; with agree, the transistor sine words of the same sample
 # against it
 proc extract::report {output folder agree} {
     set vdd [environment SIGNOFF_VDD]
@@ -391,6 +421,7 @@ proc extract::report {output folder agree} {
     write_words $model_words [file join $folder model_words.txt]
 
     if {$agree} {
+        dict set figures draw_v [lindex [records $output draw_sine 1] 0]
         set transistor_words [sine_words $folder $vdd]
         set transistor [sndr::figures $transistor_words]
         set ideal [agree::ideal_codes 128 [expr {0.5 * pow(10, -0.5 / 20)}] [expr {61 / 128.0 * 100e6}] \

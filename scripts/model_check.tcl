@@ -1,9 +1,10 @@
 # the model bench's figures at tt without mismatch against the design's symmetry. With matched
-# devices every comparator threshold reads within 2 mV of zero (the search brackets it to 3.4 mV at
-# the first decision), and the model reads within 1.5 dB of an ideal quantizer (31.0 dB).
+# devices every comparator threshold lies within 2 mV of zero. One search round after the ramps'
+# brackets leaves the first decision's threshold within about 7 mV, so the bound is 10 mV, and the
+# model reads within 1.5 dB of an ideal quantizer (31.0 dB).
 
 namespace eval model_check {
-    variable threshold_mv 5.0
+    variable threshold_mv 10.0
     variable sndr_db 29.5
 }
 

@@ -14,9 +14,9 @@ test model_check_symmetric_passes {
 }
 
 test model_check_threshold_either_sign {
-    check_equal [llength [model_check::moved [check_figures clast1_mv 5.5]]] 1
-    check_equal [llength [model_check::moved [check_figures clast1_mv -5.5]]] 1
-    check_range [string first clast1_mv [lindex [model_check::moved [check_figures clast1_mv -5.5]] 0]] 0 0
+    check_equal [llength [model_check::moved [check_figures clast1_mv 10.5]]] 1
+    check_equal [llength [model_check::moved [check_figures clast1_mv -10.5]]] 1
+    check_range [string first clast1_mv [lindex [model_check::moved [check_figures clast1_mv -10.5]] 0]] 0 0
 }
 
 test model_check_low_sndr {

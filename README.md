@@ -81,6 +81,29 @@ record outside CI, at ff_hot with two mismatch samples:
 An ideal quantizer on the same input reads 31.0 dB. The largest channel offset in the record of
 commit 4f5047a is 0.42 LSB (channel 2).
 
+### The real-number model
+
+`model/nesta_model.sv` is the converter in real-number SystemVerilog, run in Icarus from a
+parameter file (`scripts/model.tcl`). Channel k samples the input at n T + tau_k, holds
+g_k x + o_k at its top plates, and makes five decisions against its own bit weights, each against
+its comparator threshold at that decision's common mode and with a Gaussian noise of sigma_n from a
+fixed seed. The model bench (`scripts/extract.tcl`, decks `benches/model.sp` and `benches/noise.sp`)
+takes every parameter from one transient of the whole converter with its logic at the run's corner
+and mismatch sample: fast ramps through zero at each channel's sampling edges give tau, g and o, the
+top-plate steps of those conversions give the bit weights, and threshold searches in the conversion
+state give the comparator's threshold at the first and the last decision. sigma_n is an estimate
+from .noise on the preamplifier. The agreement bench converts the 128-word sine on transistors and
+extracts the parameters in a second ngspice process beside it, from the same deck and seed, so that
+both see one mismatch sample (both print a bias node that the draws move, which must agree), and
+compares the two SNDR figures and the words. `doc/datasheet.rst` gives the equations and
+`doc/failures.rst` what the model misses ('Model words apart from the transistor words').
+
+`make linearity` runs the model bench at each corner with two mismatch samples and a code-density
+ramp of 4,096 words a channel through the model on each sample's parameters; its record is in the
+datasheet. `make model-check` runs the model bench once at tt without mismatch, with one search
+round, and fails when any comparator threshold lies more than 10 mV from zero or the model SNDR
+falls under 29.5 dB; it is the command of the planted comparator fault.
+
 ### Crossed corners
 
 `make crossed` runs the settle, rampdrv, offset, cmpstress and skew benches at eight crossings that
