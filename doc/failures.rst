@@ -367,3 +367,13 @@ it reads. The same weights give the model's linearity record its largest DNL, 0.
 codes 7, 23 and 24 (``make linearity``, two samples at each corner, the most at ss_cold), beside the
 steps where the 8-unit weight switches; the transistor ramp bench cannot resolve that below about
 0.5 LSB.
+
+Threshold search that crossed itself at ss_cold
+-----------------------------------------------
+In the clean-clone CI run of commit 97fb91f, one model run of eight at ss_cold (sample 4) stopped:
+channel 2's last decision had gone low on a read of +0.39 mV and high on one of -0.24 mV. The
+first read came from the falling ramp's conversion (codes 0111x) and the second from a search
+conversion (1000x), so the decisions before the last one move its threshold by a few tenths of a
+millivolt, and the plates still settle by as much between the read and the strobe. The search now
+takes the middle of such an overlap up to 2 mV wide as the threshold and gives the overlap as its
+bracket; a wider one still stops the bench.

@@ -205,7 +205,7 @@ proc extract::mean {values} {
 
 # search record: channel, 0 first or 1 last decision, input level, top-plate read, decision voltage.
 # The threshold lies between the highest read that decided low and the lowest that decided high.
-proc extract::thresholds {searches vdd} {
+proc extract::thresholds {searches vdd {overlap 0.002}} {
     set half [expr {$vdd / 2.0}]
     set reads [dict create]
     foreach record $searches {
@@ -230,13 +230,16 @@ proc extract::thresholds {searches vdd} {
         if {[llength $below] == 0 || [llength $above] == 0} {
             error "channel $channel: the $name search decided the same way [llength $points] times"
         }
+        # The reads come 0.2 ns before the strobe, while the plates still settle by a few tenths of
+        # a millivolt, so decisions that close may cross; the threshold is then the middle of the
+        # overlap, and its width is given as the bracket.
         set low [tcl::mathfunc::max {*}$below]
         set high [tcl::mathfunc::min {*}$above]
-        if {$low >= $high} {
+        if {$low - $high > $overlap} {
             error "channel $channel: the $name search is not monotonic ([format %.4g $low] V low, [format %.4g $high] V high)"
         }
         dict set result $channel $name [expr {($low + $high) / 2.0}]
-        dict set result $channel ${name}_bracket [expr {$high - $low}]
+        dict set result $channel ${name}_bracket [expr {abs($high - $low)}]
     }
     return $result
 }

@@ -128,8 +128,16 @@ test extract_threshold_one_sided_fails {
 }
 
 test extract_threshold_not_monotonic_fails {
-    set lines {"search 0 1 0 0.004 1.2" "search 0 1 0 0.006 0" "search 0 1 0 0.002 0"}
+    set lines {"search 0 1 0 0.001 1.2" "search 0 1 0 0.0045 0" "search 0 1 0 0.0002 0"}
     check_error {extract::thresholds [extract::records [join $lines \n] search 5] 1.2} "not monotonic"
+}
+
+# a high decision 0.6 mV below a low one, as the settling plates can give, takes the middle
+test extract_threshold_small_overlap {
+    set lines {"search 2 1 0 -0.00024 1.2" "search 2 1 0 0.00039 0" "search 2 1 0 -0.003 0" "search 2 1 0 0.004 1.2"}
+    set found [extract::thresholds [extract::records [join $lines \n] search 5] 1.2]
+    check_close [dict get $found 2 clast] 0.000075 1e-12
+    check_close [dict get $found 2 clast_bracket] 0.00063 1e-12
 }
 
 test extract_noise_larger_end {
