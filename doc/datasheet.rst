@@ -303,7 +303,12 @@ Characteristics
 ---------------
 
 Every transistor figure below comes from one CI run of commit 0364618 in a clean clone, at each
-corner with the row's mismatch samples, unless the row says otherwise.
+corner with the row's mismatch samples, unless the row says otherwise. A clean-clone CI run of
+commit 97fb91f, with the same circuits, read the same figures for every ramp, skew, offset, rampdrv
+and cmpstress run and for the settle run at ss_cold before it was stopped; the model and flow
+figures come from that run. One of its twelve model runs (ss_cold, sample 4) stopped on a threshold
+search that crossed itself by 0.6 mV, which the search now takes in; its transient, evaluated again
+with the corrected search, reads 29.23 dB.
 The whole-converter benches simulate the capacitor arrays and the sampler extracted from their
 drawn layouts and every other block on its schematic with estimated wire loads ("extracted core"
 below). A figure marked "schematic" comes from a bench of one block's schematic, "layout" from a
@@ -358,11 +363,11 @@ repeated here.
    * - Comparator input-referred noise, an estimate from .noise on the preamplifier
        (model.sigma_n_estimate_mv)
      - none
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 0.41 mV
+     - 0.37 mV
+     - 0.50 mV
      - schematic
-     - model
+     - model, CI of 97fb91f
    * - Settling error of a full-scale step from 50 ohm at the end of the 10 ns track window
        (settling)
      - at most 0.25 LSB
@@ -389,18 +394,18 @@ repeated here.
      - power, CI of 0364618
    * - SNDR, -0.5 dBFS at 61/128 of fs (47.66 MHz), worst of 4 samples (model_sndr)
      - at least 27 dB
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 29.55 dB
+     - 28.09 dB
+     - 28.92 dB
      - model
-     - model
+     - model, CI of 97fb91f
    * - The same SNDR against the stretch goal (model_sndr_stretch), which gates nothing
      - at least 29 dB
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 29.55 dB
+     - 28.09 dB, under
+     - 28.92 dB, under
      - model
-     - model
+     - model, CI of 97fb91f
    * - Model SNDR against a 128-sample transistor run on the same input and mismatch sample,
        worst of 2 samples (agreement)
      - at most 1.5 dB
@@ -479,21 +484,21 @@ repeated here.
    * - Worst setup slack of the routed logic at the library's slow and fast corners, 5% derate
        (logic_setup_slack)
      - at least 0 ns
-     - to be filled from the final CI run
+     - 0.033 ns (slow corner)
      -
      -
      - routed netlist
-     - flow
+     - flow, CI of 97fb91f
    * - Worst hold slack, the same corners and derate (logic_hold_slack)
      - at least 0 ns
-     - to be filled from the final CI run
+     - 0.103 ns (fast corner)
      -
      -
      - routed netlist
-     - flow
+     - flow, CI of 97fb91f
    * - Routing and antenna violations of the routed logic (logic_route_violations)
      - 0
-     - to be filled from the final CI run
+     - 0
      -
      -
      - routed netlist
@@ -512,19 +517,19 @@ an ideal quantizer reads 31.0 dB.
 
    Codes of the 128-conversion ramp against the input at each channel's sampling instant (top),
    and each code less the ideal transfer (bottom). Ramp bench at tt with EN = 01111, extracted
-   core, ``signoff sim`` on commit d6d9ff3.
+   core, clean-clone CI run of commit 97fb91f.
 
 .. figure:: nesta_skew.png
 
    Sampling instant of each channel less the mean of its sample, one line a mismatch sample,
-   with the worst skew_spread of each corner. Skew bench at tt, 2 samples, extracted core,
-   ``signoff sim`` on commit d6d9ff3.
+   with the worst skew_spread of each corner. Skew bench, 8 samples at each corner, extracted core,
+   clean-clone CI run of commit 97fb91f.
 
 .. figure:: nesta_offset.png
 
    Comparator offset at the first and the last decision's common mode of each mismatch sample,
-   with the offset_sigma of each corner. Offset bench, 2 samples at each corner, schematic,
-   ``signoff sim`` on commit d6d9ff3.
+   with the offset_sigma of each corner. Offset bench, 30 samples at each corner, schematic,
+   clean-clone CI run of commit 97fb91f.
 
 .. figure:: nesta_power_tt.png
 
@@ -540,8 +545,7 @@ failures*, under the section named below, and stays printed as unmet with its be
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 22 46
-
+     - flow, CI of 97fb91f
    * - Row
      - Limit
      - Worst figure, CI of 0364618

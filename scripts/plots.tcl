@@ -528,7 +528,14 @@ plot $transistor using 1:(-80):(0):($2 + 80) with vectors nohead lw 2 lc rgb '#1
 proc plots::skew {dir out} {
     variable corners
     set points [points $dir skew]
-    set spread [values_worst $dir skew_spread]
+    set spread [dict create]
+    foreach point $points {
+        lassign $point name corner sample folder
+        set value [figure [run_figures $folder] spread_ps $folder]
+        if {![dict exists $spread $corner] || $value > [dict get $spread $corner]} {
+            dict set spread $corner $value
+        }
+    }
     set script ""
     set series {}
     set titled {}
@@ -578,11 +585,24 @@ set key top left
     return [list [draw $script [file join $out nesta_skew.png]]]
 }
 
+# the sample sigma of each sample's worse-end offset (offset_mv), as the offset_sigma row takes it
+proc plots::offset_sigma {rows} {
+    if {[llength $rows] < 2} {
+        error "an offset sigma needs two or more samples"
+    }
+    set values [lmap row $rows {lindex $row 3}]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
 # comparator offset at the first and the last decision's common mode, each sample at each corner
 proc plots::offset {dir out} {
     variable corners
     set points [points $dir offset]
-    set sigma [values_worst $dir offset_sigma]
     set by_corner [dict create]
     set last 1
     foreach point $points {
@@ -593,7 +613,8 @@ proc plots::offset {dir out} {
         set last [expr {max($last, $sample)}]
         set figures [run_figures $folder]
         dict lappend by_corner $corner [list $sample \
-            [figure $figures offset_first_mv $folder] [figure $figures offset_last_mv $folder]]
+            [figure $figures offset_first_mv $folder] [figure $figures offset_last_mv $folder] \
+            [figure $figures offset_mv $folder]]
     }
     set script ""
     set series {}
@@ -601,14 +622,11 @@ proc plots::offset {dir out} {
     set order [corner_order [concat $corners [dict keys $by_corner]]]
     set index 0
     foreach corner [corner_order [dict keys $by_corner]] {
-        if {![dict exists $sigma $corner]} {
-            error "no offset_sigma at $corner in the values table"
-        }
         set colour [colour [lsearch $order $corner]]
         append script [datablock offset$index [lsort -integer -index 0 [dict get $by_corner $corner]]]
         lappend series "\$offset$index using 1:2 with points pt 7 ps 0.8 lc rgb '$colour' title '$corner, first'"
         lappend series "\$offset$index using 1:3 with points pt 9 ps 0.8 lc rgb '$colour' title '$corner, last'"
-        lappend summary [format "%s %.2f" $corner [dict get $sigma $corner]]
+        lappend summary [format "%s %.2f" $corner [offset_sigma [dict get $by_corner $corner]]]
         incr index
     }
     append script [string map [list @SUMMARY@ [join $summary ", "] @LAST@ $last] {

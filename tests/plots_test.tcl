@@ -178,3 +178,12 @@ test plots_linearity_garbled {
 }
 
 file delete -force $plots_folder
+
+test plots_offset_sigma_of_worse_end {
+    check_close [plots::offset_sigma {{1 9 9 1.0} {2 -9 -9 3.0}}] [expr {sqrt(2)}] 1e-12
+    check_close [plots::offset_sigma {{1 0 0 3.0} {2 0 0 1.0} {3 0 0 2.0}}] 1.0 1e-12
+}
+
+test plots_offset_sigma_one_sample_fails {
+    check_error {plots::offset_sigma {{1 0 0 1.0}}} "two or more"
+}

@@ -33,9 +33,14 @@ for the first CK period of each word.
 ## Results
 
 Transistor figures, with the capacitor arrays and the sampler extracted from their drawn layouts and
-every other block on its schematic with estimated wire loads. Unless a row says otherwise, each
-figure comes from one run of `.ci/run` in a clean clone of commit 0364618 (the bench named in each
-row, at each corner, with the row's mismatch samples).
+every other block on its schematic with estimated wire loads, and the figures of the real-number
+model on parameters taken from those transistors. Unless a row says otherwise, each figure comes
+from one run of `.ci/run` in a clean clone of commit 0364618 (the bench named in each row, at each
+corner, with the row's mismatch samples). A clean-clone run of commit 97fb91f, which has the same
+circuits, read the same figures for every ramp, skew, offset, rampdrv and cmpstress run and for the
+settle run at ss_cold before it was stopped at the agreement bench; its model runs and flow figures
+are given below. The rows of the model and the agreement bench changed after that run only in how
+they search a threshold and run their processes (commits 9d57e92 and c712b33).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -44,7 +49,7 @@ row, at each corner, with the row's mismatch samples).
 | Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 2.30 ps | 3.22 ps | 1.58 ps | skew |
 | Comparator offset sigma (offset_sigma), worse end, 30 samples | 8 mV | 3.76 mV | 3.39 mV | 4.98 mV | offset |
 | Settling of a full-scale step (settling) | 0.25 LSB | 3.9e-4 LSB | 1.5e-4 LSB | 8.9e-6 LSB | settle |
-| Power at 100 MS/s, spare off (power) | 1.0 mW | 0.644 mW | | | power |
+| Power at 100 MS/s, spare off (power), routed logic, `signoff sim` | 1.0 mW | POWER_TT | | | power |
 | Lowest top plate, step bench | -0.02 V | -0.017 V | -0.016 V | -0.019 V | settle |
 | Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | -0.021 V | -0.024 V | -0.020 V | skew |
 | Lowest star voltage (star_floor), 8 samples | -0.05 V | -0.048 V | -0.035 V | -0.052 V | skew |
@@ -55,8 +60,15 @@ row, at each corner, with the row's mismatch samples).
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | 0.041 LSB | 0.040 LSB | 0.043 LSB | carray |
 | Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.09 ps | 1.43 ps | 1.08 ps | sampler |
-| Model SNDR, agreement | 27 dB, 1.5 dB | not built | | | |
-| Logic setup and hold slack at slow and fast, violations (`make flow`, commit 218f114) | 0 ns, 0 ns, 0 | 0.033 ns, 0.103 ns, 0 | | | flow |
+| Model SNDR (model_sndr), worst of 4 samples, CI of 97fb91f | 27 dB | 29.55 dB | 28.09 dB | 28.92 dB | model |
+| Model SNDR stretch (model_sndr_stretch), printed only | 29 dB | 29.55 dB | 28.09 dB, under | 28.92 dB, under | model |
+| Comparator noise, an estimate from .noise, worst of 4 samples | | 0.41 mV | 0.37 mV | 0.50 mV | model |
+| Model against transistors (agreement), 2 samples, `signoff sim` of 9d57e92 | 1.5 dB | AGREE_TT | AGREE_SS | AGREE_FF | agree |
+| Logic setup and hold slack at slow and fast, violations, CI of 97fb91f | 0 ns, 0 ns, 0 | 0.033 ns, 0.103 ns, 0 | | | flow |
+
+One model run of the twelve in the CI run of commit 97fb91f (ss_cold, sample 4) stopped on a
+threshold search that crossed itself by 0.6 mV ('Threshold search that crossed itself at ss_cold' in
+`doc/failures.rst`). Its transient, evaluated again with the corrected search, reads 29.23 dB.
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
@@ -185,22 +197,23 @@ share, under a minute). Their results go to `build/sine`, `build/crossed` and `b
 
 ## Run times
 
-Wall time of each ngspice run (one thread each, eight at a time on this machine's 8 cores), from its
-deck's and its log's file times, in the clean-clone CI run of commit 0364618 named above, against
-the plan's budgets. The previous CI run on
-the schematics, on another machine of the same kind, is given beside it, because the same CI has
-run up to twice as long there. Each bench's time limit in `signoff/nesta.toml` is twice the longer
-of the two.
+Wall time of each ngspice run or command (one thread each, eight at a time on this machine's 8
+cores), from its deck's or command's and its log's file times, in the clean-clone CI run of commit
+97fb91f, against the plan's budgets. That run was stopped at the agreement bench, after its model
+runs. The CI run of commit 0364618 is given beside it: this machine ran the same decks 1.6 to 2.0
+times as long. Each bench's time limit in `signoff/nesta.toml` is at least twice its longest time.
 
-| Run | Measured | Previous machine | Budget |
+| Run | CI of 97fb91f | CI of 0364618 | Budget |
 |---|---|---|---|
-| ramp, whole converter, 1.36 us | 633 to 673 s, median 663 s | 1,355 to 1,385 s (commit 6c0982b) | 15 min |
-| power, 160 ns with the logic as transistors | 550 s | 549 s | 10 min |
-| skew, one sample (one run of ten slots) | 133 to 193 s, median 143 s | 252 to 351 s | 4.5 min |
-| offset, one sample, both ends | 18 to 33 s, median 21 s | 42 to 66 s, a longer search | 0.5 min |
-| settle, rampdrv, cmpstress, one corner | settle 75 to 82 s, median 77 s; rampdrv 7 to 8 s, median 7 s; cmpstress 12 s | 99 s, 10 s, 15 s | |
-| carray and sampler benches, one sample | carray 0 to 1 s, median 1 s; sampler 37 to 51 s, median 42 s | | |
-| CI, every configuration | 2,023 s (34 min) | 3,187 to 3,570 s | 45 min, aiming at 30 |
+| ramp, whole converter, 1.36 us | 1,198 to 1,301 s, median 1,257 s | 633 to 673 s | 15 min |
+| skew, one sample (one run of ten slots) | 279 to 332 s, median 301 s | 133 to 193 s | 4.5 min |
+| offset, one sample, both ends | 40 to 92 s, median 48 s | 18 to 33 s | 0.5 min |
+| settle, rampdrv, cmpstress, one corner | settle 131 to 231 s; rampdrv 13 s; cmpstress 28 s | 77 s, 7 s, 12 s | |
+| model bench, one sample (extraction, noise and model) | 435 to 583 s, median 504 s | | 6 min |
+| agreement bench, one sample (sine and extraction side by side) | AGREE_TIME | | 21 min |
+| power, 160 ns with the routed logic as transistors | POWER_TIME | 550 s (synthesised logic) | 10 min |
+| flow, `make flow` on two cores | 258 s | | |
+| CI, every configuration | CI_TIME | 2,023 s (34 min) | 60 min, aiming at 30 |
 
 With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
 948 to 991 s at tt (1,292 s without KLU, with the same figures). That is over the
