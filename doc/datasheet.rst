@@ -387,11 +387,11 @@ repeated here.
    * - Power at 100 MS/s, 1.2 V and 27 C, EN = 01111, with logic, drivers and reference current
        (power)
      - under 1.0 mW
-     - 0.644 mW
+     - 0.903 mW
      -
      -
-     - extracted core, logic as sg13g2_stdcell transistors
-     - power, CI of 0364618
+     - extracted core, routed logic with its clock tree as sg13g2_stdcell transistors
+     - power, ``signoff sim`` on commit 9d57e92
    * - SNDR, -0.5 dBFS at 61/128 of fs (47.66 MHz), worst of 4 samples (model_sndr)
      - at least 27 dB
      - 29.55 dB
@@ -502,7 +502,7 @@ repeated here.
      -
      -
      - routed netlist
-     - flow
+     - flow, CI of 97fb91f
 
 An ideal converter on the ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against
 each channel's own line. The ramp steps 31/32 LSB a conversion in each channel, and each channel's
@@ -534,8 +534,8 @@ an ideal quantizer reads 31.0 dB.
 .. figure:: nesta_power_tt.png
 
    Power of the analog core, the logic, the clock and input drivers and the VREFP source at
-   100 MS/s, tt, EN = 01111. Power bench, extracted core with the logic as sg13g2_stdcell
-   transistors, ``signoff sim`` on commit d6d9ff3.
+   100 MS/s, tt, EN = 01111. Power bench, extracted core with the routed logic and its clock tree
+   as sg13g2_stdcell transistors, ``signoff sim`` on commit 9d57e92.
 
 What is not met
 ---------------
@@ -545,7 +545,7 @@ failures*, under the section named below, and stays printed as unmet with its be
 
 .. list-table::
    :header-rows: 1
-     - flow, CI of 97fb91f
+
    * - Row
      - Limit
      - Worst figure, CI of 0364618
@@ -572,9 +572,10 @@ failures*, under the section named below, and stays printed as unmet with its be
        and 1.349 V from their drivers, so no change inside the comparator does better than
        -0.036 V ('Comparator stress with an over-range input').
 
-The model, agreement and flow rows have no figure until the final CI run, and until then they stand
-on the pending list of the sign-off. Three budgets of the architecture plan are missed, though no
-row rests on them alone. The comparator offset budget of 4 mV is met at tt and ss_cold and missed
+The model's stretch goal of 29 dB is not reached at ss_cold (28.09 dB) and ff_hot (28.92 dB); it
+gates nothing. Four budgets of the architecture plan are missed, though no row rests on them alone.
+On this machine the model bench takes 7.3 to 9.7 minutes a sample against 6, the agreement bench
+AGREE_MIN against 21 and the power deck with the routed logic 18 minutes against 10. The comparator offset budget of 4 mV is met at tt and ss_cold and missed
 at ff_hot (4.98 mV). The top-plate parasitic leaves k at 0.762, 0.785 and 0.723 at tt, ss_cold and
 ff_hot against 0.87. The star node's share of the sampled charge is 0.34, 0.33 and 0.36 against
 0.17, and channels 0 and 4 sample up to 0.48, 1.49 and 0.27 ps ahead of the others without
@@ -677,11 +678,11 @@ words where each differs from an ideal quantizer, because two error patterns can
      - to be filled from the final CI run
      - to be filled from the final CI run
 
-.. figure:: nesta_spectrum_tt.png
+.. figure:: nesta_spectrum_tt_sample_1.png
 
-   Spectrum of the 128 transistor words and of the model's words on the parameters of the same
-   run, with the SNDR of each. The ngspice runs of ``scripts/extract.tcl agree`` by ``signoff sim``
-   at tt without mismatch, commit d6d9ff3, and the model on the parameters that they gave.
+   Spectrum of the 128 transistor words and of the model's words on the parameters extracted for
+   the same mismatch sample, with the SNDR of each. Agreement bench at tt, sample 1,
+   ``signoff sim signoff/nesta.toml agree --corner tt --samples 2`` on commit 9d57e92.
 
 Linearity
 ---------
@@ -729,8 +730,8 @@ transistor ramp bench cannot resolve such a DNL, and the record took 6.7 minutes
 
 .. figure:: nesta_linearity_tt.png
 
-   DNL and INL of each channel and of the interleaved converter, EN = 01111.
-   ``scripts/linearity.tcl`` on the parameters of the agreement run above (tt, no mismatch).
+   DNL and INL of each channel and of the interleaved converter, EN = 01111, on the parameters of
+   the model bench at tt, sample 1 (``make linearity`` on commit a23c236).
 
 Layout
 ------

@@ -49,7 +49,7 @@ they search a threshold and run their processes (commits 9d57e92 and c712b33).
 | Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 2.30 ps | 3.22 ps | 1.58 ps | skew |
 | Comparator offset sigma (offset_sigma), worse end, 30 samples | 8 mV | 3.76 mV | 3.39 mV | 4.98 mV | offset |
 | Settling of a full-scale step (settling) | 0.25 LSB | 3.9e-4 LSB | 1.5e-4 LSB | 8.9e-6 LSB | settle |
-| Power at 100 MS/s, spare off (power), routed logic, `signoff sim` | 1.0 mW | POWER_TT | | | power |
+| Power at 100 MS/s, spare off (power), routed logic, `signoff sim` of 9d57e92 | 1.0 mW | 0.903 mW | | | power |
 | Lowest top plate, step bench | -0.02 V | -0.017 V | -0.016 V | -0.019 V | settle |
 | Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | -0.021 V | -0.024 V | -0.020 V | skew |
 | Lowest star voltage (star_floor), 8 samples | -0.05 V | -0.048 V | -0.035 V | -0.052 V | skew |
@@ -211,7 +211,7 @@ times as long. Each bench's time limit in `signoff/nesta.toml` is at least twice
 | settle, rampdrv, cmpstress, one corner | settle 131 to 231 s; rampdrv 13 s; cmpstress 28 s | 77 s, 7 s, 12 s | |
 | model bench, one sample (extraction, noise and model) | 435 to 583 s, median 504 s | | 6 min |
 | agreement bench, one sample (sine and extraction side by side) | AGREE_TIME | | 21 min |
-| power, 160 ns with the routed logic as transistors | POWER_TIME | 550 s (synthesised logic) | 10 min |
+| power, 160 ns with the routed logic as transistors | 1,104 s (`signoff sim`, beside eleven other runs) | 550 s (synthesised logic) | 10 min |
 | flow, `make flow` on two cores | 258 s | | |
 | CI, every configuration | CI_TIME | 2,023 s (34 min) | 60 min, aiming at 30 |
 
