@@ -409,11 +409,11 @@ repeated here.
    * - Model SNDR against a 128-sample transistor run on the same input and mismatch sample,
        worst of 2 samples (agreement)
      - at most 1.5 dB
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 0.56 dB
+     - 1.89 dB, not met
+     - 0.03 dB
      - model and extracted core
-     - agree
+     - agree, ``signoff sim`` on 9d57e92 (tt) and c712b33
    * - Lowest top plate between release and CONV, full-scale step (settle_top_floor)
      - at least -0.02 V
      - -0.017 V
@@ -575,7 +575,7 @@ failures*, under the section named below, and stays printed as unmet with its be
 The model's stretch goal of 29 dB is not reached at ss_cold (28.09 dB) and ff_hot (28.92 dB); it
 gates nothing. Four budgets of the architecture plan are missed, though no row rests on them alone.
 On this machine the model bench takes 7.3 to 9.7 minutes a sample against 6, the agreement bench
-AGREE_MIN against 21 and the power deck with the routed logic 18 minutes against 10. The comparator offset budget of 4 mV is met at tt and ss_cold and missed
+21 to 31 minutes against 21 and the power deck with the routed logic 18 minutes against 10. The comparator offset budget of 4 mV is met at tt and ss_cold and missed
 at ff_hot (4.98 mV). The top-plate parasitic leaves k at 0.762, 0.785 and 0.723 at tt, ss_cold and
 ff_hot against 0.87. The star node's share of the sampled charge is 0.34, 0.33 and 0.36 against
 0.17, and channels 0 and 4 sample up to 0.48, 1.49 and 0.27 ps ahead of the others without
@@ -642,41 +642,48 @@ beside its log. No parameter is read from a transistor run's output words.
 The agreement bench runs the 128-word transistor sine and the parameter extraction as two ngspice
 processes side by side, from one deck with the same seed, so that both have the same devices in the
 same order and one mismatch sample. Both print the bias node of ``nesta_bias``, which the draws
-move, and the bench stops if the two differ. It prints the difference of the two SNDR figures. It also counts,
+move, and the bench stops if the two differ. It prints the difference of the two SNDR figures. The figures below come from ``signoff sim
+signoff/nesta.toml agree`` with two samples a corner, at tt on commit 9d57e92 and at ss_cold and
+ff_hot on commit c712b33; the two ss_cold runs stopped on the draw check, which then allowed 1 uV
+where the bias node read 1 and 4 uV apart, and their logs were evaluated again with the 20 uV that
+the check now allows. The row is not met at ss_cold. The bit weights that the model bench reads
+account for most of the difference: set to the gain times the nominal ratios, they leave 8, 3 and
+5 words apart at tt (samples 1 and 2) and ss_cold (sample 2) and a difference of 0.3 dB at
+ss_cold (*Design failures*, 'Model words apart from the transistor words'). It also counts,
 on the same 128 sampling instants, the words where the model and the transistors differ and the
 words where each differs from an ideal quantizer, because two error patterns can give one SNDR.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (agree)
+   * - Figure (agree), samples 1 and 2
      - tt
      - ss_cold
      - ff_hot
    * - transistor SNDR (transistor_sndr_db)
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 30.10, 30.02 dB
+     - 29.72, 29.97 dB
+     - 29.15, 28.91 dB
    * - model SNDR (sndr_db)
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 29.55, 29.73 dB
+     - 28.50, 28.09 dB
+     - 29.12, 28.92 dB
    * - difference (sndr_delta_db)
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 0.56, 0.29 dB
+     - 1.21, 1.89 dB, not met
+     - 0.03, 0.02 dB
    * - words where model and transistors differ (words_differ)
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 20, 15
+     - 22, 24
+     - 11, 9
    * - transistor words off the ideal quantizer (transistor_errors)
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 18, 22
+     - 22, 17
+     - 27, 32
    * - model words off the ideal quantizer (model_errors)
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
+     - 20, 23
+     - 24, 27
+     - 24, 29
 
 .. figure:: nesta_spectrum_tt_sample_1.png
 

@@ -343,9 +343,9 @@ minutes for the whole bench. Three changes brought it to 325 to 345 s (7,112 to 
   instead of a reset and a second start from power-up.
 
 With eight other runs on the machine the agreement bench still took 24.5 minutes for two samples in
-parallel, against its 21-minute budget, and a clean-clone CI run on this machine was on its way
-past 110 minutes, because its ramp and skew runs also took 1.8 times as long as in the CI run of
-commit 0364618. The agreement bench now runs the sine and the extraction as two ngspice processes
+parallel, against its 21-minute budget. The runs of the clean-clone CI run of commit 97fb91f add up
+to about 110 minutes on eight cores, because its ramp and skew runs also took 1.6 to 2.0 times as
+long as in the CI run of commit 0364618. The agreement bench now runs the sine and the extraction as two ngspice processes
 side by side, with the same seed and the same deck, so the same devices in the same order; both
 print the bias node of ``nesta_bias``, which the draws move, and the bench stops if the two differ.
 The planted comparator fault runs the model bench with one search round instead of three
@@ -363,7 +363,9 @@ that the bench reads on the top plates are about 3% above nominal for the 4-unit
 below for the 2-unit weight on both sides of every channel, while the carray bench reads the drawn
 weights within 0.04 LSB. The plates still move by 0.3 to 0.6 mV between the read and the strobe,
 which explains a part of it; the rest is not explained yet, and the model keeps the weights that
-it reads. The same weights give the model's linearity record its largest DNL, 0.17 to 0.47 LSB at
+it reads. At ss_cold the agreement bench reads the model 1.21 and 1.89 dB below the transistors
+(two samples, commit c712b33), so the agreement row misses there; with the nominal ratios the second
+sample reads 0.3 dB and 5 words apart. The same weights give the model's linearity record its largest DNL, 0.17 to 0.47 LSB at
 codes 7, 23 and 24 (``make linearity``, two samples at each corner, the most at ss_cold), beside the
 steps where the 8-unit weight switches; the transistor ramp bench cannot resolve that below about
 0.5 LSB.

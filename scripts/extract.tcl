@@ -346,7 +346,9 @@ proc extract::run {folder {sine 0}} {
         if {[llength [lindex $draws 0]] != 1 || [llength [lindex $draws 1]] != 1} {
             error "no bias draw from both runs"
         }
-        if {abs([lindex $draws 0 0] - [lindex $draws 1 0]) > 1e-6} {
+        # The node moves by millivolts from one sample to the next and by a few microvolts with
+        # the other run's input.
+        if {abs([lindex $draws 0 0] - [lindex $draws 1 0]) > 20e-6} {
             error "the bias node reads [lindex $draws 0 0] V in the sine run and [lindex $draws 1 0] V in the extraction: two mismatch samples"
         }
         append output "\ndraw_sine [lindex $draws 0 0]\n"

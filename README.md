@@ -63,8 +63,18 @@ they search a threshold and run their processes (commits 9d57e92 and c712b33).
 | Model SNDR (model_sndr), worst of 4 samples, CI of 97fb91f | 27 dB | 29.55 dB | 28.09 dB | 28.92 dB | model |
 | Model SNDR stretch (model_sndr_stretch), printed only | 29 dB | 29.55 dB | 28.09 dB, under | 28.92 dB, under | model |
 | Comparator noise, an estimate from .noise, worst of 4 samples | | 0.41 mV | 0.37 mV | 0.50 mV | model |
-| Model against transistors (agreement), 2 samples, `signoff sim` of 9d57e92 | 1.5 dB | AGREE_TT | AGREE_SS | AGREE_FF | agree |
+| Model against transistors (agreement), worst of 2 samples, `signoff sim` (see below) | 1.5 dB | 0.56 dB | 1.89 dB, not met | 0.03 dB | agree |
 | Logic setup and hold slack at slow and fast, violations, CI of 97fb91f | 0 ns, 0 ns, 0 | 0.033 ns, 0.103 ns, 0 | | | flow |
+
+The agreement runs come from `signoff sim signoff/nesta.toml agree` with two samples a corner, at tt
+on commit 9d57e92 and at ss_cold and ff_hot on commit c712b33. Both ss_cold runs stopped on their
+check that the two processes drew one sample, which then allowed 1 uV where the bias node read 1
+and 4 uV apart; their logs were evaluated again with the 20 uV that the check now allows. At
+ss_cold the model reads 1.21 and 1.89 dB below the transistors, so the row is not met there and
+stands in `signoff/pending`. The model and the transistors differ on 20 and 15 words at tt, 22 and
+24 at ss_cold and 11 and 9 at ff_hot, where each is off an ideal quantizer on 17 to 32 words. The
+bit weights that the model bench reads account for most of it ('Model words apart from the
+transistor words' in `doc/failures.rst`).
 
 One model run of the twelve in the CI run of commit 97fb91f (ss_cold, sample 4) stopped on a
 threshold search that crossed itself by 0.6 mV ('Threshold search that crossed itself at ss_cold' in
@@ -210,10 +220,10 @@ times as long. Each bench's time limit in `signoff/nesta.toml` is at least twice
 | offset, one sample, both ends | 40 to 92 s, median 48 s | 18 to 33 s | 0.5 min |
 | settle, rampdrv, cmpstress, one corner | settle 131 to 231 s; rampdrv 13 s; cmpstress 28 s | 77 s, 7 s, 12 s | |
 | model bench, one sample (extraction, noise and model) | 435 to 583 s, median 504 s | | 6 min |
-| agreement bench, one sample (sine and extraction side by side) | AGREE_TIME | | 21 min |
+| agreement bench, one sample (sine and extraction side by side) | 1,240 to 1,852 s (`signoff sim`, beside 8 to 14 other runs) | | 21 min |
 | power, 160 ns with the routed logic as transistors | 1,104 s (`signoff sim`, beside eleven other runs) | 550 s (synthesised logic) | 10 min |
 | flow, `make flow` on two cores | 258 s | | |
-| CI, every configuration | CI_TIME | 2,023 s (34 min) | 60 min, aiming at 30 |
+| CI, every configuration | not measured whole: the run of 97fb91f was stopped after 66 min, and its runs add up to about 100 min on 8 cores | 2,023 s (34 min) | 60 min, aiming at 30 |
 
 With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
 948 to 991 s at tt (1,292 s without KLU, with the same figures). That is over the
