@@ -162,6 +162,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `signoff/nesta_carray.toml` | analog | the drawn array: KLayout DRC, LVS, extraction and its bit-weight row, and the planted layout fault |
 | `signoff/nesta_sampler.toml` | analog | the drawn sampler: KLayout DRC, LVS, extraction and the spread of its five slices' instants |
 
+`.ci/run` runs the three configurations side by side and prints each one's log when all have ended.
+In the clean-clone run of commit 3366913, the two drawn cells' configurations ended in `SIGNOFF PASS`
+within 13 minutes while the converter's configuration ran its ramp and skew benches.
+
 ## Getting started
 
 On a fresh machine with the tools and the kit, two commands do all the set-up:
