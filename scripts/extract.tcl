@@ -117,7 +117,6 @@ proc extract::records {text keyword count} {
 # the common modes at the first and last reads. Each step after a read is one capacitor, on the
 # side that the decision before it took down: a fall in y is the N array's, a rise the P array's.
 proc extract::channel_ramps {ramps} {
-    variable t0
     variable ramp_slope
     variable units_measured
     variable units_array
@@ -325,7 +324,6 @@ proc extract::environment {name} {
     return $::env($name)
 }
 
-# the extraction deck at signoff's corner and sample; with sine, the sine comes first in the same run
 # the extraction at signoff's corner and sample, and with sine the 128-word sine beside it in a
 # second process, which has the same devices in the same order and so the same draws
 proc extract::run {folder {sine 0}} {
