@@ -379,3 +379,19 @@ conversion (1000x), so the decisions before the last one move its threshold by a
 millivolt, and the plates still settle by as much between the read and the strobe. The search now
 takes the middle of such an overlap up to 2 mV wide as the threshold and gives the overlap as its
 bracket; a wider one still stops the bench.
+
+Agreement runs stopped on their own draw check
+----------------------------------------------
+Both agreement runs at ss_cold (``signoff sim signoff/nesta.toml agree --corner ss_cold,ff_hot
+--samples 2``, commit c712b33) stopped, because the bias node of ``nesta_bias`` read 1 and 4 uV
+apart in the sine process and the extraction process, against a tolerance of 1 uV. The node also
+follows the other input of each run by a few microvolts, while one mismatch sample moves it by
+millivolts. The tolerance is now 20 uV, and the logs of those runs, evaluated again, gave 1.21 and
+1.89 dB (the agreement row, open at ss_cold).
+
+Power deck past its time limit with the routed logic
+----------------------------------------------------
+With the routed netlist and its clock tree in place of the synthesised logic, the power deck took
+1,292 s at tt, past the bench's 19-minute limit, so the CI run of commit 97fb91f would have lost the
+power row to a time-out. The deck now sets KLU, which gave the same figures to every printed digit
+in 948 to 991 s (1,104 s beside eleven other runs), and the limit is 34 minutes.
