@@ -392,6 +392,6 @@ millivolts. The tolerance is now 20 uV, and the logs of those runs, evaluated ag
 Power deck past its time limit with the routed logic
 ----------------------------------------------------
 With the routed netlist and its clock tree in place of the synthesised logic, the power deck took
-1,292 s at tt, past the bench's 19-minute limit, so the CI run of commit 97fb91f would have lost the
-power row to a time-out. The deck now sets KLU, which gave the same figures to every printed digit
+1,292 s at tt, past the bench's 19-minute limit, so the CI run of commit 71695a2 (stopped when
+this was seen) would have lost the power row to a time-out. The deck now sets KLU, which gave the same figures to every printed digit
 in 948 to 991 s (1,104 s beside eleven other runs), and the limit is 34 minutes.
