@@ -200,10 +200,20 @@ sine: all
 	signoff sim tests/cases/sine.toml sine --corner ff_hot --samples 2 -j 2 --out build/sine
 
 # code-density linearity of the model on the parameters that the model bench extracts at each
-# corner (two mismatch samples, the fewest that signoff draws); tables and figures in build/linearity
+# corner (two mismatch samples, the fewest that signoff draws); tables and figures in build/linearity.
+# FROM=build/signoff/nesta takes the parameters of samples 1 and 2 of a sign-off run's model bench,
+# the same runs, instead of simulating them again.
 linearity: $(BUILD)/nesta_cosim.so $(LAYOUTS) $(MODEL)
 	rm -rf build/linearity
+ifeq ($(FROM),)
 	signoff sim signoff/nesta.toml model --corner tt,ss_cold,ff_hot --samples 2 -j 6 --out build/linearity
+else
+	for run in $(FROM)/spec/model/*_sample_[12]; do \
+		mkdir -p build/linearity/spec/model/$$(basename $$run) && \
+		cp $$run/model.params build/linearity/spec/model/$$(basename $$run)/ || exit 1; \
+	done
+endif
+	test -n "$$(ls build/linearity/spec/model)"
 	for run in build/linearity/spec/model/*/; do \
 		tclsh scripts/linearity.tcl $$run/model.params $$run/linearity.txt > $$run/linearity.log || exit 1; \
 		echo "$$run"; cat $$run/linearity.log; \

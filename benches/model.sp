@@ -26,14 +26,18 @@ RREF vrefs vrefp 50
 VCK cks 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 RCK cks ck 50
 
-* differential input: sine, fast ramps and the search level
+* differential input: sine, fast ramps, fixed levels and the search level
 * ramps: 0.1 V/ns through zero at the slot edges 0 to 3 rising and 4 to 7 falling, reset over 1 ns
 * in mid-slot; resets of 50 ps took twice the time points of the ramp bench
+* levels: slots 8 to 23, four slots each, at the middle of the code groups 24 to 27, 4 to 7,
+* 20 to 23 and 8 to 11 (prefixes 110, 001, 101 and 010), so that each channel's steps are read
+* along four more paths than the two of the ramps
 VSINE sine 0 sin(0 {asine} {fin} 0 0 {phase})
 VRAMP ramp 0 pwl(0 0 35n 0 36n {-0.45*ramps} 45n {0.45*ramps} 46n {-0.45*ramps} 55n {0.45*ramps}
 + 56n {-0.45*ramps} 65n {0.45*ramps} 66n {-0.45*ramps} 75n {0.45*ramps} 76n {0.45*ramps} 85n {-0.45*ramps}
 + 86n {0.45*ramps} 95n {-0.45*ramps} 96n {0.45*ramps} 105n {-0.45*ramps} 106n {0.45*ramps}
-+ 115n {-0.45*ramps} 116n 0)
++ 115n {-0.45*ramps} 116n {0.3125*ramps} 155n {0.3125*ramps} 156n {-0.3125*ramps} 195n {-0.3125*ramps}
++ 196n {0.1875*ramps} 235n {0.1875*ramps} 236n {-0.1875*ramps} 275n {-0.1875*ramps} 276n 0)
 
 * the search level steps between conversions; 0.5 ns edges
 VLEVEL levels 0 dc 0
@@ -96,14 +100,15 @@ end
 * Channel c converts slots c, c+4, c+8 and so on. Slots 0 to 7 carry the ramps, whose first and
 * last decisions bracket each threshold: the rising ramp's conversion gives code 16 and the falling
 * one code 15, so the plates sit about 0.6 LSB either side of the first threshold and of the last.
-* From slot 8 each channel alternates a search of its first decision's threshold and one of its
-* last, halving the bracket once a conversion. The level of slot n is set 1 ns after the edge of
+* Slots 8 to 23 carry the fixed levels. From slot 24 each channel alternates a search of its first
+* decision's threshold and one of its last, halving the bracket once a conversion. The level of slot n is set 1 ns after the edge of
 * slot n-1, once the channel before has sampled. The last-decision search sits at the 16/17 step,
 * where the plates follow the rising ramp's residue.
 let e0 = 40.5e-9
 let slot = 10e-9
+let s0 = 24
 let nsearch = 8*rounds
-let tend = e0 + (7 + nsearch)*slot + 31e-9
+let tend = e0 + (s0 - 1 + nsearch)*slot + 31e-9
 let chans = vector(4)
 if spare = 1
   let chans[2] = 3
@@ -119,11 +124,11 @@ let shifts = vector(4)
 let tried = 0*vector(8)
 let ys = vector(2)
 let ds = vector(2)
-let n = 8
-while n < 8 + nsearch
+let n = s0
+while n < s0 + nsearch
   let tstop = e0 + (n - 1)*slot + 1e-9
   stop when time = $&tstop
-  if n = 8
+  if n = s0
     tran 0.1n $&tend 0 0.25n uic
     meas tran vsupply find v(vdd) at=30n
     let vhalf = vsupply/2
@@ -132,9 +137,9 @@ while n < 8 + nsearch
   end
   let place = n % 4
   let c = chans[place]
-  let kind = floor((n - 8)/4) % 2
+  let kind = floor((n - s0)/4) % 2
   let q = place + 4*kind
-  let round = floor((n - 8)/8)
+  let round = floor((n - s0)/8)
   set ch = $&c
   let points = 1
   if round = 0
@@ -233,11 +238,11 @@ rusage trantime tranpoints
 
 
 * the last round's decisions
-let n = nsearch
-while n < 8 + nsearch
+let n = s0 + nsearch - 8
+while n < s0 + nsearch
   let place = n % 4
   let c = chans[place]
-  let kind = floor((n - 8)/4) % 2
+  let kind = floor((n - s0)/4) % 2
   set ch = $&c
   let tp = e0 + n*slot + 9.5e-9
   let ty = e0 + n*slot + 7.3e-9
@@ -280,6 +285,25 @@ foreach place 0 1 2 3
     let cmlast = (plast + nlast)/2
     echo "ramp $ch $ramp $&y0 $&y1 $&y2 $&y3 $&y4 $&vref $&cmfirst $&cmlast"
   end
+end
+
+* reads of the fixed-level conversions, before each strobe
+let s = 8
+while s < s0
+  let c = chans[s % 4]
+  set ch = $&c
+  let tread = e0 + s*slot + 7.3e-9
+  meas tran y0 find v(dif{$ch}) at=$&tread
+  let tread = tread + 5e-9
+  meas tran y1 find v(dif{$ch}) at=$&tread
+  let tread = tread + 5e-9
+  meas tran y2 find v(dif{$ch}) at=$&tread
+  let tread = tread + 5e-9
+  meas tran y3 find v(dif{$ch}) at=$&tread
+  let tread = tread + 5e-9
+  meas tran y4 find v(dif{$ch}) at=$&tread
+  echo "level $ch $&y0 $&y1 $&y2 $&y3 $&y4"
+  let s = s + 1
 end
 .endc
 .end

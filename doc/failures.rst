@@ -362,13 +362,42 @@ set to the gain times the nominal ratios (16, 8, 4, 2, 1 of 32) left 8 and 3 wor
 that the bench reads on the top plates are about 3% above nominal for the 4-unit weight and 4%
 below for the 2-unit weight on both sides of every channel, while the carray bench reads the drawn
 weights within 0.04 LSB. The plates still move by 0.3 to 0.6 mV between the read and the strobe,
-which explains a part of it; the rest is not explained yet, and the model keeps the weights that
-it reads. At ss_cold the agreement bench reads the model 1.21 and 1.89 dB below the transistors
+which explains only a small part of it; the next note gives the cause and the fix. At ss_cold the agreement bench reads the model 1.21 and 1.89 dB below the transistors
 (two samples, commit c712b33), so the agreement row misses there; with the nominal ratios the second
-sample reads 0.3 dB and 5 words apart. The same weights give the model's linearity record its largest DNL, 0.17 to 0.47 LSB at
-codes 7, 23 and 24 (``make linearity``, two samples at each corner, the most at ss_cold), beside the
-steps where the 8-unit weight switches; the transistor ramp bench cannot resolve that below about
-0.5 LSB.
+sample reads 0.3 dB and 5 words apart. The same weights gave the model's linearity record its
+largest DNL, 0.17 to 0.47 LSB at codes 7, 23 and 24 (``make linearity`` of commit a23c236, two
+samples at each corner, the most at ss_cold), beside the steps where the 8-unit weight switches;
+the transistor ramp bench cannot resolve that below about 0.5 LSB.
+
+Bit weights read along two paths only
+-------------------------------------
+The cause of the words apart is the plates themselves. Conversions of fixed levels at tt without
+mismatch (one per code group of eight, reads 0.2 ns before each strobe) read the 4-unit step from
+86.7 to 92.9 mV and the 2-unit step from 42.7 to 44.7 mV, depending on the decisions before it:
+a 2-unit step on the side that took the 8-unit step reads 44.7 mV, on the side that took the
+4-unit step 42.8 mV. The preamplifier's input devices load the plates with a capacitance that
+moves with each plate's voltage and with the preamplifier's state, so a step of charge gives a step
+of voltage that depends on where the plates are. The ramps' conversions (codes 16 and 15, paths
+10000 and 01111) give the extreme values of every weight. Neighbour channels doing the same or
+the opposite ramp moved no step by more than 0.01 of a unit, so the channels do not couple.
+
+The weights are now the mean of each step over the ramps' two paths and four fixed-level
+conversions a channel, at the middle of the code groups 24 to 27, 4 to 7, 20 to 23 and 8 to 11
+(prefixes 110, 001, 101 and 010), in slots 8 to 23 of the extraction deck, before the searches.
+The model was run again, offline, on the six agreement samples of commits 9d57e92 and c712b33
+with weights from these reads (level runs of the same deck, seed and corner):
+
+========================  ============  ==============  ===================
+Weights from              Worst delta   Words apart     ss_cold sample 2
+========================  ============  ==============  ===================
+ramps alone (before)      1.89 dB       10 to 24        1.89 dB, 24 words
+ramps and four levels     0.24 dB       7 to 11         0.01 dB, 7 words
+ramps and six levels      0.44 dB       11 to 15        0.35 dB, 13 words
+gain times nominal ratio  0.42 dB       4 to 9          0.18 dB, 4 words
+========================  ============  ==============  ===================
+
+The six levels add the prefixes 111 and 000; they cost eight more slots and agreed less well, so
+the deck keeps four. The extraction deck is 160 ns longer (541 ns with three search rounds).
 
 Threshold search that crossed itself at ss_cold
 -----------------------------------------------

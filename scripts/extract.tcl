@@ -114,14 +114,21 @@ proc extract::records {text keyword count} {
 }
 
 # ramp record: channel, 0 rising or 1 falling, five top-plate reads before the strobes, VREFP, and
-# the common modes at the first and last reads. Each step after a read is one capacitor, on the
-# side that the decision before it took down: a fall in y is the N array's, a rise the P array's.
-proc extract::channel_ramps {ramps} {
+# the common modes at the first and last reads; level record: channel and five reads of a
+# fixed-level conversion. Each step after a read is one capacitor, on the side that the decision
+# before it took down: a fall in y is the N array's, a rise the P array's. A step reads up to 4%
+# apart with the plates' path (the preamplifier's input capacitance moves with the plates), so each
+# weight is the mean of its steps over the ramps and the levels.
+proc extract::channel_ramps {ramps {levels {}}} {
     variable ramp_slope
     variable units_measured
     variable units_array
     variable bits
     set channels [dict create]
+    foreach record $levels {
+        lassign $record channel y0 y1 y2 y3 y4
+        add_steps channels [expr {int($channel)}] [list $y0 $y1 $y2 $y3 $y4]
+    }
     foreach record $ramps {
         lassign $record channel direction y0 y1 y2 y3 y4 vref cm_first cm_last
         set channel [expr {int($channel)}]
@@ -136,14 +143,7 @@ proc extract::channel_ramps {ramps} {
         add channels $channel vref $vref
         add channels $channel cm_first $cm_first
         add channels $channel cm_last $cm_last
-        foreach bit $bits before [list $y0 $y1 $y2 $y3] after [list $y1 $y2 $y3 $y4] {
-            set step [expr {$after - $before}]
-            if {$step < 0} {
-                add channels $channel wn$bit [expr {-$step}]
-            } else {
-                add channels $channel wp$bit $step
-            }
-        }
+        add_steps channels $channel [list $y0 $y1 $y2 $y3 $y4]
         if {$direction == 0} {
             dict set channels $channel residue [expr {$y4 - $y0}]
         }
@@ -185,6 +185,20 @@ proc extract::channel_ramps {ramps} {
         dict set result $channel cm_last [mean [dict get $data cm_last]]
     }
     return $result
+}
+
+# the four steps of one conversion's five reads, each under its side and bit
+proc extract::add_steps {name channel reads} {
+    variable bits
+    upvar 1 $name table
+    foreach bit $bits before [lrange $reads 0 3] after [lrange $reads 1 4] {
+        set step [expr {$after - $before}]
+        if {$step < 0} {
+            add table $channel wn$bit [expr {-$step}]
+        } else {
+            add table $channel wp$bit $step
+        }
+    }
 }
 
 # appends to the list under channel and key
@@ -262,7 +276,7 @@ proc extract::noise {text} {
 
 # every parameter of the model, by the names of its parameter file
 proc extract::parameters {text vdd} {
-    set channels [channel_ramps [records $text ramp 10]]
+    set channels [channel_ramps [records $text ramp 10] [records $text level 6]]
     set levels [thresholds [records $text search 5] $vdd]
     if {[dict size $channels] == 0} {
         error "no ramp records"

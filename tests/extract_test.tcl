@@ -87,6 +87,31 @@ test extract_ramp_borrows_a_missing_side {
     check_close [dict get $channels 0 wp3] [lindex $::extract_wn 0] 1e-12
 }
 
+# a level conversion's steps join the ramps' in each weight's mean: the path 1 1 0 1 steps the N
+# array for bits 3, 2 and 0 and the P array for bit 1
+test extract_level_steps_join_the_mean {
+    lassign [extract_case 1 250e-12 0.0 $::extract_wp $::extract_wn] rising falling
+    set steps {0.194 0.090 0.045 0.0245}
+    set y0 0.21
+    set y1 [expr {$y0 - [lindex $steps 0]}]
+    set y2 [expr {$y1 - [lindex $steps 1]}]
+    set y3 [expr {$y2 + [lindex $steps 2]}]
+    set y4 [expr {$y3 - [lindex $steps 3]}]
+    set channels [extract::channel_ramps [extract::records [join [list $rising $falling] \n] ramp 10] \
+        [extract::records "level 1 $y0 $y1 $y2 $y3 $y4" level 6]]
+    check_close [dict get $channels 1 wn3] [expr {([lindex $::extract_wn 0] + 0.194) / 2}] 1e-12
+    check_close [dict get $channels 1 wn2] [expr {([lindex $::extract_wn 1] + 0.090) / 2}] 1e-12
+    check_close [dict get $channels 1 wp1] [expr {([lindex $::extract_wp 2] + 0.045) / 2}] 1e-12
+    check_close [dict get $channels 1 wn0] [expr {([lindex $::extract_wn 3] + 0.0245) / 2}] 1e-12
+    check_close [dict get $channels 1 wp3] [lindex $::extract_wp 0] 1e-12
+    check_equal [dict get $channels 1 weights_borrowed] 0
+}
+
+test extract_level_without_ramps_fails {
+    check_error {extract::channel_ramps {} [extract::records "level 2 0.2 0.01 -0.08 -0.03 -0.01" level 6]} \
+        "no rising ramp"
+}
+
 test extract_ramp_without_falling_fails {
     lassign [extract_case 0 250e-12 0.0 $::extract_wp $::extract_wn] rising
     check_error {extract_ramps [list $rising]} "no falling ramp"
