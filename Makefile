@@ -219,13 +219,13 @@ endif
 		echo "$$run"; cat $$run/linearity.log; \
 	done
 
-# the model bench once at tt without mismatch, with one search round after the ramps' brackets, its
-# thresholds against the comparator's symmetry
+# the model bench once at tt without mismatch, with one search round after the ramps' brackets and
+# without the fixed-level conversions, its thresholds against the comparator's symmetry
 model-check: $(BUILD)/nesta_cosim.so $(LAYOUTS) $(MODEL)
 	rm -rf build/model-check
-	signoff sim signoff/nesta.toml model --corner tt --samples 0 --at rounds=1 --out build/model-check \
+	signoff sim signoff/nesta.toml model --corner tt --samples 0 --at rounds=1 --at fixed=0 --out build/model-check \
 		> build/model-check.log 2>&1
-	tclsh scripts/model_check.tcl build/model-check/spec/model/tt_rounds_*/command.log
+	tclsh scripts/model_check.tcl build/model-check/spec/model/tt_*/command.log
 
 # the datasheet's plots in doc/ from a sign-off output folder: build/signoff/nesta after signoff run,
 # or the --out folder of signoff sim; LINEARITY names the tables of the linearity record

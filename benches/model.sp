@@ -10,6 +10,9 @@ nesta model extraction: each channel's instant, gain, offset, bit weights and co
 .csparam with_sine={with_sine}
 .param rounds=3
 .csparam rounds={rounds}
+* fixed = 0 leaves out the fixed-level conversions, and the weights come from the ramps alone
+.param fixed=1
+.csparam fixed={fixed}
 .param spare=0
 .csparam spare={spare}
 .param fin={61/128*100e6}
@@ -36,8 +39,9 @@ VSINE sine 0 sin(0 {asine} {fin} 0 0 {phase})
 VRAMP ramp 0 pwl(0 0 35n 0 36n {-0.45*ramps} 45n {0.45*ramps} 46n {-0.45*ramps} 55n {0.45*ramps}
 + 56n {-0.45*ramps} 65n {0.45*ramps} 66n {-0.45*ramps} 75n {0.45*ramps} 76n {0.45*ramps} 85n {-0.45*ramps}
 + 86n {0.45*ramps} 95n {-0.45*ramps} 96n {0.45*ramps} 105n {-0.45*ramps} 106n {0.45*ramps}
-+ 115n {-0.45*ramps} 116n {0.3125*ramps} 155n {0.3125*ramps} 156n {-0.3125*ramps} 195n {-0.3125*ramps}
-+ 196n {0.1875*ramps} 235n {0.1875*ramps} 236n {-0.1875*ramps} 275n {-0.1875*ramps} 276n 0)
++ 115n {-0.45*ramps} 116n {0.3125*ramps*fixed} 155n {0.3125*ramps*fixed}
++ 156n {-0.3125*ramps*fixed} 195n {-0.3125*ramps*fixed} 196n {0.1875*ramps*fixed}
++ 235n {0.1875*ramps*fixed} 236n {-0.1875*ramps*fixed} 275n {-0.1875*ramps*fixed} 276n 0)
 
 * the search level steps between conversions; 0.5 ns edges
 VLEVEL levels 0 dc 0
@@ -100,13 +104,14 @@ end
 * Channel c converts slots c, c+4, c+8 and so on. Slots 0 to 7 carry the ramps, whose first and
 * last decisions bracket each threshold: the rising ramp's conversion gives code 16 and the falling
 * one code 15, so the plates sit about 0.6 LSB either side of the first threshold and of the last.
-* Slots 8 to 23 carry the fixed levels. From slot 24 each channel alternates a search of its first
-* decision's threshold and one of its last, halving the bracket once a conversion. The level of slot n is set 1 ns after the edge of
+* Slots 8 to 23 carry the fixed levels. From slot 24 (slot 8 without them) each channel alternates
+* a search of its first decision's threshold and one of its last, halving the bracket once a
+* conversion. The level of slot n is set 1 ns after the edge of
 * slot n-1, once the channel before has sampled. The last-decision search sits at the 16/17 step,
 * where the plates follow the rising ramp's residue.
 let e0 = 40.5e-9
 let slot = 10e-9
-let s0 = 24
+let s0 = 8 + 16*fixed
 let nsearch = 8*rounds
 let tend = e0 + (s0 - 1 + nsearch)*slot + 31e-9
 let chans = vector(4)

@@ -626,8 +626,11 @@ beside its log. No parameter is read from a transistor run's output words.
        zero at its sampling edges. The difference of the two reads gives the instant, their mean
        the offset.
    * - wp_k, wn_k
-     - The step of the top plates after each read, one weight at a time. Their sum gives the
-       gain g_k.
+     - The step of the top plates after each read, one weight at a time, averaged over six
+       conversions a channel: the two ramps' and four of fixed levels in the code groups 24 to
+       27, 4 to 7, 20 to 23 and 8 to 11. A step reads up to 4% apart with the decisions before
+       it, because the preamplifier's input capacitance moves with the plates. Their sum gives
+       the gain g_k.
    * - cfirst_k, clast_k
      - Threshold searches in the conversion state, in which the channel samples a known input
        through its normal sequence and decides at that decision's own common mode. The ramp

@@ -124,18 +124,23 @@ Second review of the plan
      - The model and the transistor run would not share a mismatch sample, so the model could show no
        interleaving offset and the agreement row would compare unrelated samples.
      - high
-     - Not built. The model must take its parameters from the ``nesta_core`` netlist at the run's
-       seed, in the same expansion order as the transistor run.
-     - model ``sndr_db`` and agree ``sndr_delta_db``, not built; open in ``signoff/pending`` (key
-       ``model``)
+     - The model bench takes every parameter from a transient of the whole converter at the run's
+       corner and seed. The agreement bench runs the transistor sine and that extraction as two
+       ngspice processes from one deck and seed, so with the same devices in the same order; both
+       print the bias node of ``nesta_bias``, which the draws move, and the bench stops if the two
+       differ by more than 20 uV.
+     - model ``sndr_db`` (row ``model_sndr``) and agree ``sndr_delta_db`` (row ``agreement``) at
+       every corner and sample, with agree ``draw_v``
    * - 17
      - The skew and settling rows could pass without the input bus and the sampler-to-array wires that
        set them.
      - high
      - The core carries an estimated 200 um input bus (4 ohm and 6 fF a segment) and top-plate
-       routes, so the bus delay shows in the schematic figure. The drawn cell and its extraction are
-       not built.
-     - skew ``instant0_ps`` to ``instant4_ps``; open: ``signoff/pending`` key ``layout``
+       routes, so the bus delay shows in the schematic figure. The capacitor arrays and the
+       sampler are drawn, and every whole-converter bench simulates them extracted; the routes
+       between the cells stay estimated.
+     - skew ``instant0_ps`` to ``instant4_ps`` (row ``skew_spread``) and settle ``error_lsb``
+       (row ``settling``) on the extracted cells
    * - 18
      - An over-range input within the pins' range (1.3 V and 0 V at ff_hot) overstressed the S_B
        boot node and the comparator input pair, while every code stayed correct.
@@ -201,9 +206,12 @@ through the revised plan.
      - The model's comparator offset would be taken at 0 V common mode, where no conversion
        decides.
      - high
-     - Not built. The model is to take the offset from threshold searches in the conversion state
-       at the first and last decisions' common modes.
-     - model bench, not built; open in ``signoff/pending`` (key ``model``)
+     - The model bench searches each channel's threshold in the conversion state at the first
+       decision and at the last, each at its own common mode, and the model interpolates between
+       them by the common mode's fall.
+     - model ``cfirst<k>_mv`` and ``clast<k>_mv`` at every corner and sample;
+       ``tests/extract_test.tcl``; the planted fault ``comparator_input_width`` (``make
+       model-check``)
    * - 25
      - The comparator decides from about 0.39 V down to 0.04 to 0.12 V, and its offset was taken at
        0.4 V only.

@@ -397,7 +397,9 @@ gain times nominal ratio  0.42 dB       4 to 9          0.18 dB, 4 words
 ========================  ============  ==============  ===================
 
 The six levels add the prefixes 111 and 000; they cost eight more slots and agreed less well, so
-the deck keeps four. The extraction deck is 160 ns longer (541 ns with three search rounds).
+the deck keeps four. The extraction deck is 160 ns longer (541 ns with three search rounds). The
+planted comparator fault's model check (``make model-check``) leaves the levels out (``fixed = 0``),
+as its figures are the thresholds and the SNDR's move; with one search round its deck is 222 ns.
 
 Threshold search that crossed itself at ss_cold
 -----------------------------------------------

@@ -119,13 +119,13 @@ proc extract::records {text keyword count} {
 # before it took down: a fall in y is the N array's, a rise the P array's. A step reads up to 4%
 # apart with the plates' path (the preamplifier's input capacitance moves with the plates), so each
 # weight is the mean of its steps over the ramps and the levels.
-proc extract::channel_ramps {ramps {levels {}}} {
+proc extract::channel_ramps {ramps {fixed {}}} {
     variable ramp_slope
     variable units_measured
     variable units_array
     variable bits
     set channels [dict create]
-    foreach record $levels {
+    foreach record $fixed {
         lassign $record channel y0 y1 y2 y3 y4
         add_steps channels [expr {int($channel)}] [list $y0 $y1 $y2 $y3 $y4]
     }
@@ -344,6 +344,7 @@ proc extract::run {folder {sine 0}} {
     variable root
     set spare [expr {[info exists ::env(SIGNOFF_SPARE)] ? $::env(SIGNOFF_SPARE) : 0}]
     set rounds [expr {[info exists ::env(SIGNOFF_ROUNDS)] ? $::env(SIGNOFF_ROUNDS) : 3}]
+    set fixed [expr {[info exists ::env(SIGNOFF_FIXED)] ? $::env(SIGNOFF_FIXED) : 1}]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     set deck [file join $root benches model.sp]
@@ -351,7 +352,7 @@ proc extract::run {folder {sine 0}} {
         set transistor [simulate [deck $deck $header $netlist [dict create with_sine 1 spare $spare]] \
             $folder sine 0]
     }
-    set output [simulate [deck $deck $header $netlist [dict create spare $spare rounds $rounds]] $folder extract]
+    set output [simulate [deck $deck $header $netlist [dict create spare $spare rounds $rounds fixed $fixed]] $folder extract]
     if {$sine} {
         set sine_output [finish $transistor]
         set draws [list [records $sine_output draw 1] [records $output draw 1]]
