@@ -351,6 +351,15 @@ print the bias node of ``nesta_bias``, which the draws move, and the bench stops
 The planted comparator fault runs the model bench with one search round instead of three
 (``make model-check``), and the three sign-off configurations run side by side in ``.ci/run``.
 
+The CI run of commit d29dfa6 then took 5,480 s. The fixed-level conversions that the bit weights
+now need (next notes) make the extraction deck 160 ns longer. In the clean-clone CI run of commit
+703f26c, with an agreement run of two samples and two model checks beside it for its first 50
+minutes, the model bench took 382 to 541 s a sample (median 391 s), the agreement bench 1,194 to
+1,355 s (median 1,221 s), the planted faults 541 s after every other check, and the whole run
+5,583 s. The model check of the planted comparator fault now leaves the fixed levels out, which
+took its deck from 382 to 222 ns. The whole CI stays over its 60-minute budget on this machine,
+and the row stands in ``signoff/pending`` (key ``cpu_budget``).
+
 Model words apart from the transistor words
 -------------------------------------------
 On the agreement bench at tt (two samples, ``signoff sim signoff/nesta.toml agree --corner tt

@@ -112,19 +112,24 @@ its comparator threshold at that decision's common mode and with a Gaussian nois
 fixed seed. The model bench (`scripts/extract.tcl`, decks `benches/model.sp` and `benches/noise.sp`)
 takes every parameter from one transient of the whole converter with its logic at the run's corner
 and mismatch sample: fast ramps through zero at each channel's sampling edges give tau, g and o, the
-top-plate steps of those conversions give the bit weights, and threshold searches in the conversion
-state give the comparator's threshold at the first and the last decision. sigma_n is an estimate
+top-plate steps of those conversions and of four fixed-level conversions a channel give the bit
+weights (each the mean of its steps, because a step moves by up to 4% with the decisions before it),
+and threshold searches in the conversion state give the comparator's threshold at the first and the
+last decision. sigma_n is an estimate
 from .noise on the preamplifier. The agreement bench converts the 128-word sine on transistors and
 extracts the parameters in a second ngspice process beside it, from the same deck and seed, so that
 both see one mismatch sample (both print a bias node that the draws move, which must agree), and
 compares the two SNDR figures and the words. `doc/datasheet.rst` gives the equations and
-`doc/failures.rst` what the model misses ('Model words apart from the transistor words').
+`doc/failures.rst` how the bit weights came to be read as they are ('Model words apart from the
+transistor words', 'Bit weights read along two paths only').
 
 `make linearity` runs the model bench at each corner with two mismatch samples and a code-density
 ramp of 4,096 words a channel through the model on each sample's parameters; its record is in the
-datasheet. `make model-check` runs the model bench once at tt without mismatch, with one search
-round, and fails when any comparator threshold lies more than 10 mV from zero or the model SNDR
-falls under 29.5 dB; it is the command of the planted comparator fault.
+datasheet. With `FROM=build/signoff/nesta` it takes the parameters of samples 1 and 2 from a
+sign-off run's model bench instead of simulating them again. `make model-check` runs the model bench
+once at tt without mismatch, with one search round and without the fixed-level conversions, and
+fails when any comparator threshold lies more than 10 mV from zero or the model SNDR falls under
+29.5 dB; it is the command of the planted comparator fault.
 
 ### Crossed corners
 
