@@ -302,13 +302,9 @@ The reset and the enables act as follows.
 Characteristics
 ---------------
 
-Every transistor figure below comes from one CI run of commit 0364618 in a clean clone, at each
-corner with the row's mismatch samples, unless the row says otherwise. A clean-clone CI run of
-commit 97fb91f, with the same circuits, read the same figures for every ramp, skew, offset, rampdrv
-and cmpstress run and for the settle run at ss_cold before it was stopped; the model and flow
-figures come from that run. One of its twelve model runs (ss_cold, sample 4) stopped on a threshold
-search that crossed itself by 0.6 mV, which the search now takes in; its transient, evaluated again
-with the corrected search, reads 29.23 dB.
+Every figure below comes from one CI run of commit 703f26c in a clean clone, at each corner with
+the row's mismatch samples. Its transistor figures are those of the CI run of commit 0364618, to the
+last digit printed, because the circuits are the same.
 The whole-converter benches simulate the capacitor arrays and the sampler extracted from their
 drawn layouts and every other block on its schematic with estimated wire loads ("extracted core"
 below). A figure marked "schematic" comes from a bench of one block's schematic, "layout" from a
@@ -336,7 +332,7 @@ repeated here.
      - 0.558 LSB
      - 0.539 LSB
      - extracted core
-     - ramp, CI of 0364618
+     - ramp, CI of 703f26c
    * - Largest error of each channel against its own line, same ramp, EN = 01111 and 11011
        (ramp_linearity)
      - at most 1 LSB
@@ -344,14 +340,14 @@ repeated here.
      - 0.500 LSB
      - 0.481 LSB
      - extracted core
-     - ramp, CI of 0364618
+     - ramp, CI of 703f26c
    * - Max-to-min spread of the five sampling instants, worst of 8 samples (skew_spread)
      - under 5 ps
      - 2.30 ps
      - 3.22 ps
      - 1.58 ps
      - extracted core
-     - skew, CI of 0364618
+     - skew, CI of 703f26c
    * - Comparator offset sigma, untrimmed, worse of the first and last decision's common mode,
        30 samples (offset_sigma)
      - under 8 mV
@@ -359,7 +355,7 @@ repeated here.
      - 3.39 mV
      - 4.98 mV
      - schematic
-     - offset, CI of 0364618
+     - offset, CI of 703f26c
    * - Comparator input-referred noise, an estimate from .noise on the preamplifier
        (model.sigma_n_estimate_mv)
      - none
@@ -367,7 +363,7 @@ repeated here.
      - 0.37 mV
      - 0.50 mV
      - schematic
-     - model, CI of 97fb91f
+     - model, CI of 703f26c
    * - Settling error of a full-scale step from 50 ohm at the end of the 10 ns track window
        (settling)
      - at most 0.25 LSB
@@ -375,7 +371,7 @@ repeated here.
      - 1.5e-4 LSB
      - 8.9e-6 LSB
      - extracted core
-     - settle, CI of 0364618
+     - settle, CI of 703f26c
    * - Sampling pedestal, worst of the settle bench and 8 skew samples (settle_pedestal,
        skew_pedestal)
      - at most 50 mV
@@ -383,7 +379,7 @@ repeated here.
      - 8.2 mV
      - 13.4 mV
      - extracted core
-     - settle and skew, CI of 0364618
+     - settle and skew, CI of 703f26c
    * - Power at 100 MS/s, 1.2 V and 27 C, EN = 01111, with logic, drivers and reference current
        (power)
      - under 1.0 mW
@@ -391,36 +387,36 @@ repeated here.
      -
      -
      - extracted core, routed logic with its clock tree as sg13g2_stdcell transistors
-     - power, ``signoff sim`` on commit 9d57e92
+     - power, CI of 703f26c
    * - SNDR, -0.5 dBFS at 61/128 of fs (47.66 MHz), worst of 4 samples (model_sndr)
      - at least 27 dB
-     - 29.55 dB
-     - 28.09 dB
-     - 28.92 dB
+     - 30.25 dB
+     - 29.91 dB
+     - 29.14 dB
      - model
-     - model, CI of 97fb91f
+     - model, CI of 703f26c
    * - The same SNDR against the stretch goal (model_sndr_stretch), which gates nothing
      - at least 29 dB
-     - 29.55 dB
-     - 28.09 dB, under
-     - 28.92 dB, under
+     - 30.25 dB
+     - 29.91 dB
+     - 29.14 dB
      - model
-     - model, CI of 97fb91f
+     - model, CI of 703f26c
    * - Model SNDR against a 128-sample transistor run on the same input and mismatch sample,
        worst of 2 samples (agreement)
      - at most 1.5 dB
-     - 0.56 dB
-     - 1.89 dB, not met
-     - 0.03 dB
+     - 0.24 dB
+     - 0.20 dB
+     - 0.24 dB
      - model and extracted core
-     - agree, ``signoff sim`` on 9d57e92 (tt) and c712b33
+     - agree, CI of 703f26c
    * - Lowest top plate between release and CONV, full-scale step (settle_top_floor)
      - at least -0.02 V
      - -0.017 V
      - -0.016 V
      - -0.019 V
      - extracted core
-     - settle, CI of 0364618
+     - settle, CI of 703f26c
    * - Lowest top plate of any channel between its release and the read, worst of 8 samples
        (skew_top_floor)
      - at least -0.02 V
@@ -428,14 +424,14 @@ repeated here.
      - -0.024 V, not met
      - -0.020 V
      - extracted core
-     - skew, CI of 0364618
+     - skew, CI of 703f26c
    * - Lowest voltage of the shared star node, worst of 8 samples (star_floor)
      - at least -0.05 V
      - -0.048 V
      - -0.035 V
      - -0.052 V, not met
      - extracted core
-     - skew, CI of 0364618
+     - skew, CI of 703f26c
    * - VDD less the largest voltage across any terminal pair of the ramp driver, inputs from VSS
        to VDD (rampdrv_headroom)
      - at least 0 V
@@ -443,14 +439,14 @@ repeated here.
      - -0.162 V, not met
      - -0.097 V, not met
      - schematic
-     - rampdrv, CI of 0364618
+     - rampdrv, CI of 703f26c
    * - Ramp driver release, REL to the S_B gate at the input voltage (rampdrv_release)
      - at most 0.3 ns
      - 0.186 ns
      - 0.258 ns
      - 0.161 ns
      - schematic
-     - rampdrv, CI of 0364618
+     - rampdrv, CI of 703f26c
    * - VDD less the largest voltage across any terminal pair of the comparator, over-range input
        (comparator_overrange_headroom)
      - at least 0 V
@@ -458,21 +454,21 @@ repeated here.
      -
      - -0.063 V, not met
      - schematic
-     - cmpstress, CI of 0364618
+     - cmpstress, CI of 703f26c
    * - Bit-weight error of the drawn array, worst of 8 samples (carray_weight_error)
      - at most 0.1 LSB
      - 0.041 LSB
      - 0.040 LSB
      - 0.043 LSB
      - layout
-     - carray, CI of 0364618
+     - carray, CI of 703f26c
    * - Spread of the drawn sampler's five slices, worst of 8 samples (sampler_spread)
      - at most 2.5 ps
      - 1.09 ps
      - 1.43 ps
      - 1.08 ps
      - layout
-     - sampler, CI of 0364618
+     - sampler, CI of 703f26c
    * - Failed checks of the logic's self-checking bench, unknown outputs after reset in Icarus
        (logic_bench, logic_reset)
      - 0 and 0
@@ -480,7 +476,7 @@ repeated here.
      -
      -
      - RTL
-     - logic, CI of 0364618
+     - logic, CI of 703f26c
    * - Worst setup slack of the routed logic at the library's slow and fast corners, 5% derate
        (logic_setup_slack)
      - at least 0 ns
@@ -488,21 +484,21 @@ repeated here.
      -
      -
      - routed netlist
-     - flow, CI of 97fb91f
+     - flow, CI of 703f26c
    * - Worst hold slack, the same corners and derate (logic_hold_slack)
      - at least 0 ns
      - 0.103 ns (fast corner)
      -
      -
      - routed netlist
-     - flow, CI of 97fb91f
+     - flow, CI of 703f26c
    * - Routing and antenna violations of the routed logic (logic_route_violations)
      - 0
      - 0
      -
      -
      - routed netlist
-     - flow, CI of 97fb91f
+     - flow, CI of 703f26c
 
 An ideal converter on the ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against
 each channel's own line. The ramp steps 31/32 LSB a conversion in each channel, and each channel's
@@ -517,25 +513,25 @@ an ideal quantizer reads 31.0 dB.
 
    Codes of the 128-conversion ramp against the input at each channel's sampling instant (top),
    and each code less the ideal transfer (bottom). Ramp bench at tt with EN = 01111, extracted
-   core, clean-clone CI run of commit 97fb91f.
+   core, clean-clone CI run of commit 703f26c.
 
 .. figure:: nesta_skew.png
 
    Sampling instant of each channel less the mean of its sample, one line a mismatch sample,
    with the worst skew_spread of each corner. Skew bench, 8 samples at each corner, extracted core,
-   clean-clone CI run of commit 97fb91f.
+   clean-clone CI run of commit 703f26c.
 
 .. figure:: nesta_offset.png
 
    Comparator offset at the first and the last decision's common mode of each mismatch sample,
    with the offset_sigma of each corner. Offset bench, 30 samples at each corner, schematic,
-   clean-clone CI run of commit 97fb91f.
+   clean-clone CI run of commit 703f26c.
 
 .. figure:: nesta_power_tt.png
 
    Power of the analog core, the logic, the clock and input drivers and the VREFP source at
    100 MS/s, tt, EN = 01111. Power bench, extracted core with the routed logic and its clock tree
-   as sg13g2_stdcell transistors, ``signoff sim`` on commit 9d57e92.
+   as sg13g2_stdcell transistors, clean-clone CI run of commit 703f26c.
 
 What is not met
 ---------------
@@ -548,7 +544,7 @@ failures*, under the section named below, and stays printed as unmet with its be
 
    * - Row
      - Limit
-     - Worst figure, CI of 0364618
+     - Worst figure, CI of 703f26c
      - Cause
    * - star_floor
      - -0.05 V
@@ -572,10 +568,11 @@ failures*, under the section named below, and stays printed as unmet with its be
        and 1.349 V from their drivers, so no change inside the comparator does better than
        -0.036 V ('Comparator stress with an over-range input').
 
-The model's stretch goal of 29 dB is not reached at ss_cold (28.09 dB) and ff_hot (28.92 dB); it
-gates nothing. Four budgets of the architecture plan are missed, though no row rests on them alone.
-On this machine the model bench takes 7.3 to 9.7 minutes a sample against 6, the agreement bench
-21 to 31 minutes against 21 and the power deck with the routed logic 18 minutes against 10. The comparator offset budget of 4 mV is met at tt and ss_cold and missed
+Budgets of the architecture plan are missed, though no row rests on them alone. In the CI run of
+commit 703f26c on this machine the model bench took 6.4 to 9.0 minutes a sample against 6, the
+agreement bench 19.9 to 22.6 minutes against 21, the power deck with the routed logic 18.3 minutes
+against 10 and the whole run 93 minutes against 60. The logic with its clock tree takes 0.517 mW
+against the plan's 400 uW, within the 1.0 mW of the power row. The comparator offset budget of 4 mV is met at tt and ss_cold and missed
 at ff_hot (4.98 mV). The top-plate parasitic leaves k at 0.762, 0.785 and 0.723 at tt, ss_cold and
 ff_hot against 0.87. The star node's share of the sampled charge is 0.34, 0.33 and 0.36 against
 0.17, and channels 0 and 4 sample up to 0.48, 1.49 and 0.27 ps ahead of the others without
@@ -645,16 +642,14 @@ beside its log. No parameter is read from a transistor run's output words.
 The agreement bench runs the 128-word transistor sine and the parameter extraction as two ngspice
 processes side by side, from one deck with the same seed, so that both have the same devices in the
 same order and one mismatch sample. Both print the bias node of ``nesta_bias``, which the draws
-move, and the bench stops if the two differ. It prints the difference of the two SNDR figures. The figures below come from ``signoff sim
-signoff/nesta.toml agree`` with two samples a corner, at tt on commit 9d57e92 and at ss_cold and
-ff_hot on commit c712b33; the two ss_cold runs stopped on the draw check, which then allowed 1 uV
-where the bias node read 1 and 4 uV apart, and their logs were evaluated again with the 20 uV that
-the check now allows. The row is not met at ss_cold. The bit weights that the model bench reads
-account for most of the difference: set to the gain times the nominal ratios, they leave 8, 3 and
-5 words apart at tt (samples 1 and 2) and ss_cold (sample 2) and a difference of 0.3 dB at
-ss_cold (*Design failures*, 'Model words apart from the transistor words'). It also counts,
-on the same 128 sampling instants, the words where the model and the transistors differ and the
-words where each differs from an ideal quantizer, because two error patterns can give one SNDR.
+move, and the bench stops if the two differ. It prints the difference of the two SNDR figures, and
+it counts, on the same 128 sampling instants, the words where the model and the transistors differ
+and the words where each differs from an ideal quantizer, because two error patterns can give one
+SNDR. The model and the transistors differ on 7 to 11 words of 128, fewer than either differs from
+the ideal quantizer (17 to 32). With the bit weights of the ramps' two paths alone, as first built,
+they differed on 10 to 24 words and the model read up to 1.89 dB under the transistors at ss_cold
+(*Design failures*, 'Model words apart from the transistor words' and 'Bit weights read along two
+paths only'). The figures below come from the clean-clone CI run of commit 703f26c.
 
 .. list-table::
    :header-rows: 1
@@ -668,31 +663,31 @@ words where each differs from an ideal quantizer, because two error patterns can
      - 29.72, 29.97 dB
      - 29.15, 28.91 dB
    * - model SNDR (sndr_db)
-     - 29.55, 29.73 dB
-     - 28.50, 28.09 dB
-     - 29.12, 28.92 dB
+     - 30.25, 30.26 dB
+     - 29.91, 29.97 dB
+     - 29.39, 29.14 dB
    * - difference (sndr_delta_db)
-     - 0.56, 0.29 dB
-     - 1.21, 1.89 dB, not met
-     - 0.03, 0.02 dB
+     - 0.15, 0.24 dB
+     - 0.20, 0.01 dB
+     - 0.24, 0.23 dB
    * - words where model and transistors differ (words_differ)
-     - 20, 15
-     - 22, 24
+     - 9, 7
+     - 8, 7
      - 11, 9
    * - transistor words off the ideal quantizer (transistor_errors)
      - 18, 22
      - 22, 17
      - 27, 32
    * - model words off the ideal quantizer (model_errors)
-     - 20, 23
-     - 24, 27
+     - 17, 17
+     - 20, 18
      - 24, 29
 
 .. figure:: nesta_spectrum_tt_sample_1.png
 
    Spectrum of the 128 transistor words and of the model's words on the parameters extracted for
-   the same mismatch sample, with the SNDR of each. Agreement bench at tt, sample 1,
-   ``signoff sim signoff/nesta.toml agree --corner tt --samples 2`` on commit 9d57e92.
+   the same mismatch sample, with the SNDR of each. Agreement bench at tt, sample 1, clean-clone
+   CI run of commit 703f26c.
 
 Linearity
 ---------
@@ -703,12 +698,13 @@ channel. ``make linearity`` runs the model on the extracted parameters with a ra
 near 0.01 LSB). DNL is the width of codes 1 to 30 from their share of the hits, with the end codes
 left out. INL is taken end-point at the lower threshold of each code, so it is zero at code 1. Each
 channel and the interleaved converter are given, with any missing code. The table comes from
-``make linearity`` on commit a23c236: the model bench at each corner with two mismatch samples, and
-the model run on each sample's parameters. No code is missing in any run. The largest DNL sits at
-codes 7, 23 and 24, beside the steps where the 8-unit weight switches, and comes from the bit
-weights that the model bench reads, which are about 3% above nominal for the 4-unit weight and 4%
-below for the 2-unit weight (*Design failures*, 'Model words apart from the transistor words'). The
-transistor ramp bench cannot resolve such a DNL, and the record took 6.7 minutes on six threads.
+``make linearity FROM=build/signoff/nesta`` after the clean-clone CI run of commit 703f26c: the
+model run on the parameters of samples 1 and 2 of that run's model bench at each corner. No code is
+missing in any run. The largest DNL sits at codes 15 and 16, the middle step, where the first
+decision's threshold and the 8-unit weight meet. With the bit weights of the ramps' two paths alone
+the largest DNL was 0.19 to 0.47 LSB, at codes 7, 23 and 24 (``make linearity`` on commit
+a23c236). The transistor ramp bench cannot resolve such a DNL, and the record took 9 s once the
+parameters were there.
 
 .. list-table::
    :header-rows: 1
@@ -718,30 +714,31 @@ transistor ramp bench cannot resolve such a DNL, and the record took 6.7 minutes
      - ss_cold
      - ff_hot
    * - channel 0
-     - DNL 0.26, INL 0.28
-     - DNL 0.42, INL 0.42
-     - DNL 0.19, INL 0.19
+     - DNL 0.11, INL 0.11
+     - DNL 0.11, INL 0.12
+     - DNL 0.20, INL 0.12
    * - channel 1
-     - DNL 0.28, INL 0.28
-     - DNL 0.44, INL 0.42
-     - DNL 0.27, INL 0.20
+     - DNL 0.14, INL 0.13
+     - DNL 0.11, INL 0.12
+     - DNL 0.18, INL 0.14
    * - channel 2
-     - DNL 0.27, INL 0.29
-     - DNL 0.43, INL 0.43
-     - DNL 0.21, INL 0.20
+     - DNL 0.12, INL 0.12
+     - DNL 0.16, INL 0.10
+     - DNL 0.18, INL 0.15
    * - channel 3
-     - DNL 0.28, INL 0.31
-     - DNL 0.47, INL 0.45
-     - DNL 0.21, INL 0.23
+     - DNL 0.15, INL 0.13
+     - DNL 0.15, INL 0.09
+     - DNL 0.20, INL 0.13
    * - interleaved, EN = 01111
-     - DNL 0.26, INL 0.27
-     - DNL 0.39, INL 0.42
-     - DNL 0.22, INL 0.19
+     - DNL 0.12, INL 0.10
+     - DNL 0.07, INL 0.05
+     - DNL 0.16, INL 0.12
 
 .. figure:: nesta_linearity_tt.png
 
    DNL and INL of each channel and of the interleaved converter, EN = 01111, on the parameters of
-   the model bench at tt, sample 1 (``make linearity`` on commit a23c236).
+   the model bench at tt, sample 1 (``make linearity FROM=build/signoff/nesta`` after the
+   clean-clone CI run of commit 703f26c).
 
 Layout
 ------

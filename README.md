@@ -34,13 +34,10 @@ for the first CK period of each word.
 
 Transistor figures, with the capacitor arrays and the sampler extracted from their drawn layouts and
 every other block on its schematic with estimated wire loads, and the figures of the real-number
-model on parameters taken from those transistors. Unless a row says otherwise, each figure comes
-from one run of `.ci/run` in a clean clone of commit 0364618 (the bench named in each row, at each
-corner, with the row's mismatch samples). A clean-clone run of commit 97fb91f, which has the same
-circuits, read the same figures for every ramp, skew, offset, rampdrv and cmpstress run and for the
-settle run at ss_cold before it was stopped at the agreement bench; its model runs and flow figures
-are given below. The rows of the model and the agreement bench changed after that run only in how
-they search a threshold and run their processes (commits 9d57e92 and c712b33).
+model on parameters taken from those transistors. Each figure comes from one run of `.ci/run` in a
+clean clone of commit 703f26c (the bench named in each row, at each corner, with the row's mismatch
+samples). Its transistor figures are those of the CI run of commit 0364618 to the last digit
+printed, as the circuits are the same.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -49,7 +46,7 @@ they search a threshold and run their processes (commits 9d57e92 and c712b33).
 | Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 2.30 ps | 3.22 ps | 1.58 ps | skew |
 | Comparator offset sigma (offset_sigma), worse end, 30 samples | 8 mV | 3.76 mV | 3.39 mV | 4.98 mV | offset |
 | Settling of a full-scale step (settling) | 0.25 LSB | 3.9e-4 LSB | 1.5e-4 LSB | 8.9e-6 LSB | settle |
-| Power at 100 MS/s, spare off (power), routed logic, `signoff sim` of 9d57e92 | 1.0 mW | 0.903 mW | | | power |
+| Power at 100 MS/s, spare off (power), routed logic | 1.0 mW | 0.903 mW | | | power |
 | Lowest top plate, step bench | -0.02 V | -0.017 V | -0.016 V | -0.019 V | settle |
 | Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | -0.021 V | -0.024 V | -0.020 V | skew |
 | Lowest star voltage (star_floor), 8 samples | -0.05 V | -0.048 V | -0.035 V | -0.052 V | skew |
@@ -60,25 +57,18 @@ they search a threshold and run their processes (commits 9d57e92 and c712b33).
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | 0.041 LSB | 0.040 LSB | 0.043 LSB | carray |
 | Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.09 ps | 1.43 ps | 1.08 ps | sampler |
-| Model SNDR (model_sndr), worst of 4 samples, CI of 97fb91f | 27 dB | 29.55 dB | 28.09 dB | 28.92 dB | model |
-| Model SNDR stretch (model_sndr_stretch), printed only | 29 dB | 29.55 dB | 28.09 dB, under | 28.92 dB, under | model |
+| Model SNDR (model_sndr), worst of 4 samples | 27 dB | 30.25 dB | 29.91 dB | 29.14 dB | model |
+| Model SNDR stretch (model_sndr_stretch), printed only | 29 dB | 30.25 dB | 29.91 dB | 29.14 dB | model |
 | Comparator noise, an estimate from .noise, worst of 4 samples | | 0.41 mV | 0.37 mV | 0.50 mV | model |
-| Model against transistors (agreement), worst of 2 samples, `signoff sim` (see below) | 1.5 dB | 0.56 dB | 1.89 dB, not met | 0.03 dB | agree |
-| Logic setup and hold slack at slow and fast, violations, CI of 97fb91f | 0 ns, 0 ns, 0 | 0.033 ns, 0.103 ns, 0 | | | flow |
+| Model against transistors (agreement), worst of 2 samples | 1.5 dB | 0.24 dB | 0.20 dB | 0.24 dB | agree |
+| Words where model and transistors differ, of 128, samples 1 and 2 (printed only) | | 9, 7 | 8, 7 | 11, 9 | agree |
+| Logic setup and hold slack at slow and fast, violations | 0 ns, 0 ns, 0 | 0.033 ns, 0.103 ns, 0 | | | flow |
 
-The agreement runs come from `signoff sim signoff/nesta.toml agree` with two samples a corner, at tt
-on commit 9d57e92 and at ss_cold and ff_hot on commit c712b33. Both ss_cold runs stopped on their
-check that the two processes drew one sample, which then allowed 1 uV where the bias node read 1
-and 4 uV apart; their logs were evaluated again with the 20 uV that the check now allows. At
-ss_cold the model reads 1.21 and 1.89 dB below the transistors, so the row is not met there and
-stands in `signoff/pending`. The model and the transistors differ on 20 and 15 words at tt, 22 and
-24 at ss_cold and 11 and 9 at ff_hot, where each is off an ideal quantizer on 17 to 32 words. The
-bit weights that the model bench reads account for most of it ('Model words apart from the
-transistor words' in `doc/failures.rst`).
-
-One model run of the twelve in the CI run of commit 97fb91f (ss_cold, sample 4) stopped on a
-threshold search that crossed itself by 0.6 mV ('Threshold search that crossed itself at ss_cold' in
-`doc/failures.rst`). Its transient, evaluated again with the corrected search, reads 29.23 dB.
+The model and the transistors differ on 7 to 11 of the 128 words, while each is off an ideal
+quantizer on 17 to 32. The model's bit weights are the mean of each top-plate step over six
+conversions a channel; read from the ramps' two conversions alone, as first built, they left 10 to 24
+words apart and the model 1.89 dB under the transistors at ss_cold ('Bit weights read along two
+paths only' in `doc/failures.rst`).
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
@@ -168,8 +158,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `signoff/nesta_sampler.toml` | analog | the drawn sampler: KLayout DRC, LVS, extraction and the spread of its five slices' instants |
 
 `.ci/run` runs the three configurations side by side and prints each one's log when all have ended.
-In the clean-clone run of commit 3366913, the two drawn cells' configurations ended in `SIGNOFF PASS`
-within 13 minutes while the converter's configuration ran its ramp and skew benches.
+In the clean-clone run of commit 703f26c, the two drawn cells' configurations ended in `SIGNOFF PASS`
+within 8 minutes while the converter's configuration ran its ramp and skew benches.
 
 ## Getting started
 
@@ -217,22 +207,28 @@ share, under a minute). Their results go to `build/sine`, `build/crossed` and `b
 ## Run times
 
 Wall time of each ngspice run or command (one thread each, eight at a time on this machine's 8
-cores), from its deck's or command's and its log's file times, in the clean-clone CI run of commit
-97fb91f, against the plan's budgets. That run was stopped at the agreement bench, after its model
-runs. The CI run of commit 0364618 is given beside it: this machine ran the same decks 1.6 to 2.0
-times as long. Each bench's time limit in `signoff/nesta.toml` is at least twice its longest time.
+cores, beside the drawn cells' configurations in the first minutes), from its deck's or command's
+and its log's file times, in the clean-clone CI run of commit 703f26c, against the plan's budgets.
+An agreement run of two samples and two model checks ran beside it in its first 50 minutes. The CI
+runs of commits 97fb91f (stopped after its model runs) and 0364618 are given beside it: this
+machine ran the same decks 1.6 to 2.0 times as long as the machine of 0364618. Each bench's time
+limit in `signoff/nesta.toml` is at least twice its longest time.
 
-| Run | CI of 97fb91f | CI of 0364618 | Budget |
-|---|---|---|---|
-| ramp, whole converter, 1.36 us | 1,198 to 1,301 s, median 1,257 s | 633 to 673 s | 15 min |
-| skew, one sample (one run of ten slots) | 279 to 332 s, median 301 s | 133 to 193 s | 4.5 min |
-| offset, one sample, both ends | 40 to 92 s, median 48 s | 18 to 33 s | 0.5 min |
-| settle, rampdrv, cmpstress, one corner | settle 131 to 231 s; rampdrv 13 s; cmpstress 28 s | 77 s, 7 s, 12 s | |
-| model bench, one sample (extraction, noise and model) | 435 to 583 s, median 504 s | | 6 min |
-| agreement bench, one sample (sine and extraction side by side) | 1,240 to 1,852 s (`signoff sim`, beside 8 to 14 other runs) | | 21 min |
-| power, 160 ns with the routed logic as transistors | 1,104 s (`signoff sim`, beside eleven other runs) | 550 s (synthesised logic) | 10 min |
-| flow, `make flow` on two cores | 258 s | | |
-| CI, every configuration | not measured whole: the run of 97fb91f was stopped after 66 min, and its runs add up to about 100 min on 8 cores | 2,023 s (34 min) | 60 min, aiming at 30 |
+| Run | CI of 703f26c | CI of 97fb91f | CI of 0364618 | Budget |
+|---|---|---|---|---|
+| ramp, whole converter, 1.36 us | 1,498 to 1,551 s, median 1,520 s | 1,198 to 1,301 s | 633 to 673 s | 15 min |
+| skew, one sample (one run of ten slots) | 229 to 514 s, median 270 s | 279 to 332 s | 133 to 193 s | 4.5 min |
+| offset, one sample, both ends | 25 to 55 s, median 37 s | 40 to 92 s | 18 to 33 s | 0.5 min |
+| settle, rampdrv, cmpstress, one corner | settle 75 to 86 s; rampdrv 13 to 17 s; cmpstress 30 s | 131 to 231 s, 13 s, 28 s | 77 s, 7 s, 12 s | |
+| model bench, one sample (extraction with fixed levels, noise and model) | 382 to 541 s, median 391 s | 435 to 583 s (no fixed levels) | | 6 min |
+| agreement bench, one sample (sine and extraction side by side) | 1,194 to 1,355 s, median 1,221 s | | | 21 min |
+| power, 160 ns with the routed logic as transistors | 1,097 s | | 550 s (synthesised logic) | 10 min |
+| planted faults, after every other check | 541 s | | | 15 min |
+| flow, `make flow` on two cores | 333 s | 258 s | | |
+| CI, every configuration | 5,583 s (93 min) | stopped after 66 min | 2,023 s (34 min) | 60 min, aiming at 30 |
+
+The CI run after commit d29dfa6 took 5,480 s. CI stays over its 60-minute budget on this machine
+and the budget is listed in `signoff/pending` (key `cpu_budget`) with the attempts made.
 
 With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
 948 to 991 s at tt (1,292 s without KLU, with the same figures). That is over the
