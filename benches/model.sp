@@ -106,9 +106,9 @@ end
 * one code 15, so the plates sit about 0.6 LSB either side of the first threshold and of the last.
 * Slots 8 to 23 carry the fixed levels. From slot 24 (slot 8 without them) each channel alternates
 * a search of its first decision's threshold and one of its last, halving the bracket once a
-* conversion. The level of slot n is set 1 ns after the edge of
-* slot n-1, once the channel before has sampled. The last-decision search sits at the 16/17 step,
-* where the plates follow the rising ramp's residue.
+* conversion. The level of slot n is set 1 ns after the edge of slot n-1, once the channel before
+* has sampled. The last-decision search sits at the 16/17 step, where the plates follow the rising
+* ramp's residue.
 let e0 = 40.5e-9
 let slot = 10e-9
 let s0 = 8 + 16*fixed

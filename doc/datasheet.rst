@@ -304,7 +304,8 @@ Characteristics
 
 Every figure below comes from one CI run of commit 703f26c in a clean clone, at each corner with
 the row's mismatch samples. Its transistor figures are those of the CI run of commit 0364618, to the
-last digit printed, because the circuits are the same.
+last digit printed, because the circuits are the same, and a second clean-clone CI run, of commit
+cefc754, read every figure the same.
 The whole-converter benches simulate the capacitor arrays and the sampler extracted from their
 drawn layouts and every other block on its schematic with estimated wire loads ("extracted core"
 below). A figure marked "schematic" comes from a bench of one block's schematic, "layout" from a
@@ -568,10 +569,10 @@ failures*, under the section named below, and stays printed as unmet with its be
        and 1.349 V from their drivers, so no change inside the comparator does better than
        -0.036 V ('Comparator stress with an over-range input').
 
-Budgets of the architecture plan are missed, though no row rests on them alone. In the CI run of
-commit 703f26c on this machine the model bench took 6.4 to 9.0 minutes a sample against 6, the
-agreement bench 19.9 to 22.6 minutes against 21, the power deck with the routed logic 18.3 minutes
-against 10 and the whole run 93 minutes against 60. The logic with its clock tree takes 0.517 mW
+Budgets of the architecture plan are missed, though no row rests on them alone. In the clean-clone
+CI run of commit cefc754 on this machine the model bench took 7.4 to 10.1 minutes a sample against
+6, the agreement bench 22.0 to 25.4 minutes against 21, the power deck with the routed logic 21.1
+minutes against 10 and the whole run 89 minutes against 60. The logic with its clock tree takes 0.517 mW
 against the plan's 400 uW, within the 1.0 mW of the power row. The comparator offset budget of 4 mV is met at tt and ss_cold and missed
 at ff_hot (4.98 mV). The top-plate parasitic leaves k at 0.762, 0.785 and 0.723 at tt, ss_cold and
 ff_hot against 0.87. The star node's share of the sampled charge is 0.34, 0.33 and 0.36 against

@@ -357,8 +357,10 @@ now need (next notes) make the extraction deck 160 ns longer. In the clean-clone
 minutes, the model bench took 382 to 541 s a sample (median 391 s), the agreement bench 1,194 to
 1,355 s (median 1,221 s), the planted faults 541 s after every other check, and the whole run
 5,583 s. The model check of the planted comparator fault now leaves the fixed levels out, which
-took its deck from 382 to 222 ns. The whole CI stays over its 60-minute budget on this machine,
-and the row stands in ``signoff/pending`` (key ``cpu_budget``).
+took its deck from 382 to 222 ns. The clean-clone CI run of commit cefc754, with nothing beside
+it, then took 5,327 s: the model bench 443 to 608 s a sample (median 468 s), the agreement bench
+1,319 to 1,522 s (median 1,393 s) and the planted faults 430 s. The whole CI stays over its
+60-minute budget on this machine, and the row stands in ``signoff/pending`` (key ``cpu_budget``).
 
 Model words apart from the transistor words
 -------------------------------------------

@@ -37,7 +37,8 @@ every other block on its schematic with estimated wire loads, and the figures of
 model on parameters taken from those transistors. Each figure comes from one run of `.ci/run` in a
 clean clone of commit 703f26c (the bench named in each row, at each corner, with the row's mismatch
 samples). Its transistor figures are those of the CI run of commit 0364618 to the last digit
-printed, as the circuits are the same.
+printed, as the circuits are the same. A second clean-clone run, of commit cefc754, read every
+figure of every configuration the same.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -208,26 +209,28 @@ share, under a minute). Their results go to `build/sine`, `build/crossed` and `b
 
 Wall time of each ngspice run or command (one thread each, eight at a time on this machine's 8
 cores, beside the drawn cells' configurations in the first minutes), from its deck's or command's
-and its log's file times, in the clean-clone CI run of commit 703f26c, against the plan's budgets.
-An agreement run of two samples and two model checks ran beside it in its first 50 minutes. The CI
-runs of commits 97fb91f (stopped after its model runs) and 0364618 are given beside it: this
+and its log's file times, in the clean-clone CI run of commit cefc754, against the plan's budgets.
+The CI runs of commits 97fb91f (stopped after its model runs) and 0364618 are given beside it: this
 machine ran the same decks 1.6 to 2.0 times as long as the machine of 0364618. Each bench's time
 limit in `signoff/nesta.toml` is at least twice its longest time.
 
-| Run | CI of 703f26c | CI of 97fb91f | CI of 0364618 | Budget |
+| Run | CI of cefc754 | CI of 97fb91f | CI of 0364618 | Budget |
 |---|---|---|---|---|
-| ramp, whole converter, 1.36 us | 1,498 to 1,551 s, median 1,520 s | 1,198 to 1,301 s | 633 to 673 s | 15 min |
-| skew, one sample (one run of ten slots) | 229 to 514 s, median 270 s | 279 to 332 s | 133 to 193 s | 4.5 min |
-| offset, one sample, both ends | 25 to 55 s, median 37 s | 40 to 92 s | 18 to 33 s | 0.5 min |
-| settle, rampdrv, cmpstress, one corner | settle 75 to 86 s; rampdrv 13 to 17 s; cmpstress 30 s | 131 to 231 s, 13 s, 28 s | 77 s, 7 s, 12 s | |
-| model bench, one sample (extraction with fixed levels, noise and model) | 382 to 541 s, median 391 s | 435 to 583 s (no fixed levels) | | 6 min |
-| agreement bench, one sample (sine and extraction side by side) | 1,194 to 1,355 s, median 1,221 s | | | 21 min |
-| power, 160 ns with the routed logic as transistors | 1,097 s | | 550 s (synthesised logic) | 10 min |
-| planted faults, after every other check | 541 s | | | 15 min |
-| flow, `make flow` on two cores | 333 s | 258 s | | |
-| CI, every configuration | 5,583 s (93 min) | stopped after 66 min | 2,023 s (34 min) | 60 min, aiming at 30 |
+| ramp, whole converter, 1.36 us | 1,218 to 1,265 s, median 1,243 s | 1,198 to 1,301 s | 633 to 673 s | 15 min |
+| skew, one sample (one run of ten slots) | 227 to 470 s, median 254 s | 279 to 332 s | 133 to 193 s | 4.5 min |
+| offset, one sample, both ends | 30 to 47 s, median 40 s | 40 to 92 s | 18 to 33 s | 0.5 min |
+| settle, rampdrv, cmpstress, one corner | settle 101 to 122 s; rampdrv 15 to 22 s; cmpstress 43 s | 131 to 231 s, 13 s, 28 s | 77 s, 7 s, 12 s | |
+| model bench, one sample (extraction with fixed levels, noise and model) | 443 to 608 s, median 468 s | 435 to 583 s (no fixed levels) | | 6 min |
+| agreement bench, one sample (sine and extraction side by side) | 1,319 to 1,522 s, median 1,393 s | | | 21 min |
+| power, 160 ns with the routed logic as transistors | 1,264 s | | 550 s (synthesised logic) | 10 min |
+| planted faults, after every other check | 430 s | | | 15 min |
+| flow, `make flow` on two cores | 196 s | 258 s | | |
+| CI, every configuration | 5,327 s (89 min) | stopped after 66 min | 2,023 s (34 min) | 60 min, aiming at 30 |
 
-The CI run after commit d29dfa6 took 5,480 s. CI stays over its 60-minute budget on this machine
+The CI run after commit d29dfa6 took 5,480 s, and the clean-clone run of commit 703f26c 5,583 s with
+an agreement run of two samples and two model checks beside it in its first 50 minutes (model bench
+382 to 541 s a sample, agreement bench 1,194 to 1,355 s, faults 541 s with the fixed levels still in
+the comparator fault's model check). CI stays over its 60-minute budget on this machine
 and the budget is listed in `signoff/pending` (key `cpu_budget`) with the attempts made.
 
 With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
