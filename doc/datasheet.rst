@@ -633,8 +633,8 @@ beside its log. No parameter is read from a transistor run's output words.
      - Threshold searches in the conversion state, in which the channel samples a known input
        through its normal sequence and decides at that decision's own common mode. The ramp
        conversions (codes 16 and 15) bracket each threshold, three more conversions halve the
-       bracket, and the threshold is the middle of the last bracket, 3.4 to 3.6 mV wide at the
-       first decision and 0.6 to 2.5 mV at the last.
+       bracket, and the threshold is the middle of the last bracket, 2.4 to 5.6 mV wide at the
+       first decision and 0.05 to 4.8 mV at the last (model bench, CI of 703f26c).
    * - sigma_n
      - Output noise of the preamplifier from .noise, integrated to 2 GHz (a latch integrating for
        about 0.25 ns) and referred to the input. It is an estimate, because ngspice has no
