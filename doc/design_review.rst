@@ -286,3 +286,9 @@ eased.
        the interleaved converter's largest DNL and INL and any missing code.
      - the linearity record in ``doc/datasheet.rst``; ``tests/linearity_test.tcl`` (an ideal
        quantizer, one threshold moved 0.3 LSB up and down)
+   * - 32
+     - An over-range input changing sign took a top plate to -0.56 V at ff_hot, over the 1.65 V
+       gate rating of S_TP and the S_T dummy.
+     - low
+     - S_TP is 6 um, not 1 um.
+     - rating ``sampler_gate_v`` (rows ``sampler_gate_rating*``)

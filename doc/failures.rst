@@ -147,9 +147,10 @@ corner, and each was taken out again:
   met, pedestal 5 to 7 mV, but the spread rose to 4.9 ps at ss_cold because REL reaches the dummies
   before S_T has fully opened in some channels.
 
-The row ``star_floor`` stays open with the kept design's figures. After the comparator was reworked,
-the top plates in the skew bench read -0.015 to -0.018 V over 8 samples at every corner, and
-``skew_top_floor`` is met.
+None of the three was kept. After the comparator was reworked, the top plates in the skew bench
+read -0.015 to -0.018 V over 8 samples at every corner, and ``skew_top_floor`` was met. With the
+drawn core the lowest star came from a clock edge during tracking instead, and ``star_floor`` is
+met since S_TP was widened ('Top plates below ground as an over-range input changes sign').
 
 Comparator offset at the conversion's own common modes
 ------------------------------------------------------
@@ -437,3 +438,68 @@ With the routed netlist and its clock tree in place of the synthesised logic, th
 1,292 s at tt, past the bench's 19-minute limit, so the CI run of commit 71695a2 (stopped when
 this was seen) would have lost the power row to a time-out. The deck now sets KLU, which gave the same figures to every printed digit
 in 948 to 991 s (1,104 s beside eleven other runs), and the limit is 34 minutes.
+
+Top plates below ground as an over-range input changes sign
+-----------------------------------------------------------
+An over-range input (pins at 1.3 V and 0 V at ff_hot) that changes sign took the top-plate
+switches over the sg13_lv gate rating of 1.65 V. The last conversion leaves the bottom plates of
+the lower side at VREFP. When TRK and PRE rise, S_B connects them to the pin, now at 0 V, while
+only S_TP holds the top plate, and S_TP was 1 um. The plate, already at -0.2 V from the
+conversion, followed them down before S_TP pulled it back, and the S_T dummies of the channels
+that changed sign between two conversions read 1.66 V from gate to channel at ff_hot. A pin step
+in the first 2.5 ns of tracking, before S_T closes, kicked the plate down by k times the whole
+step: S_TP read 1.880 V from gate to drain at ff_hot and 1.785 V at tt, the plate -0.56 V. In
+range the worst was 1.583 V. These are the figures of the rating bench, which swaps the pins 2 and
+3 ns into a track window, on commit e1e98fd with the bench added (``signoff sim
+signoff/nesta.toml rating --corner tt,ss_cold,ff_hot --at overrange=0,1``).
+
+S_TP is now 6 um in two fingers. The widths were compared on the schematic sampler at ff_hot over
+range, with the pin step 2.0 and 3.0 ns into tracking:
+
+========  ======================  ====================
+S_TP      Largest sampler gate    S_B drain to source
+========  ======================  ====================
+1 um      1.875, 1.892 V          1.445 V
+4 um      1.650, 1.657 V          1.443 V
+6 um      1.569, 1.569 V          1.462 V
+8 um      1.553, 1.553 V          1.477 V
+10 um     1.550, 1.550 V          1.486 V
+========  ======================  ====================
+
+From 8 um on the figure is the over-range conversion itself, in which the low plate sits at
+-0.23 V for 25 ns with the dummy's gate at VDD. A wider S_TP pulls the higher plate down so fast at
+the start of tracking that its bottom plates, which float from the reference release until S_B
+turns on, dip to -0.2 V, and S_B nears 1.5 V from drain to source. On the drawn and extracted
+sampler the rating bench now reads 1.298 and 1.435 V at tt, 1.171 and 1.236 V at ss_cold and
+1.419 and 1.575 V at ff_hot (in range and over range), and S_B 1.454 V from drain to source at
+ff_hot (1.431 V before). Each top plate carries 0.9 fF more wiring and the larger S_TP junction.
+
+The wider S_TP moved the skew bench (``signoff sim signoff/nesta.toml skew``, 8 samples at each
+corner, before and after). The lowest star voltage came from the CK edge 5 ns before a sampling
+edge, where the tracking channel's S_T and S_TP were both closed and the clock edge pulled its
+plates to -0.125 V and the star to -0.047 V (tt without mismatch). The 6 um S_TP holds them at
+-0.070 and -0.024 V there, and the lowest star is now the one after a release: -0.036, -0.033 and
+-0.040 V at tt, ss_cold and ff_hot over 8 samples (-0.048, -0.035 and -0.052 V before), so
+``star_floor`` is met. The top plates read -0.022, -0.023 and -0.019 V (-0.021, -0.024 and
+-0.020 V before), and ``skew_top_floor`` stays open. The spread rose from 2.30 to 3.42 ps at tt and
+from 1.58 to 1.85 ps at ff_hot, and fell from 3.22 to 3.14 ps at ss_cold. Without mismatch at tt
+channel 4 sampled 1.6 ps ahead of channels 1 to 3 (0.49 ps before). In that bench only channel 4's
+rising read has another channel's PRE rising at its edge, because every PRE is high from power-up
+in the first round. That S_TP now pulls its plates, held at 0.34 V, to VSS within 0.1 ns, while
+channel 4's S_T turns off. With that PRE edge 2 ns later the same run reads 0.47 ps. The path from
+those plates to channel 4's sample was not traced; the 2.3 fF of wiring between each top plate and
+the star is one. In the converter every sampling edge has the next channel's PRE rising, from
+plates left near the last decision's common mode.
+
+Two cases stay over the rating. The S_B gates pass 0.4 V above a 1.28 V pin as they turn on, and
+the rating script counts a device as off until then, so S_B reads 1.675 V from gate to bulk at
+ff_hot over range, as it did before (1.677 V). No attempt has been made on it; the row
+``input_switch_gate_rating_overrange`` is open. A pin step within 0.3 ns after a sampling edge
+moves the released plate with the pin until S_B opens: with one swap 0.2 ns after channel 0's edge
+at ff_hot, the S_T dummy of that channel reads 1.800 V (1.835 V with the 1 um S_TP). The bench
+keeps its swaps clear of that window, and the case is listed in ``signoff/pending`` (key
+``sampling_edge_step``).
+
+The rating script first read the S_B figure only at the simulator's points, which fell on the
+gate ramp differently with reltol 1e-3 and 1e-4 (1.589 and 1.655 V for the same circuit). It now
+reads the end of the off state between two points, which gave 1.675 V for both.

@@ -78,7 +78,9 @@ only where the slice's own gates come up. The loads on the gate lines matter bec
 star shares charge with the sampled top plate until its S_T opens, so each instant moves by a share
 of the delay from G to the fall of its S_T gate.
 
-Inside each slice, S_T's two fingers put a top-plate strip between two star strips. The kit's
+Inside each slice, S_T's two fingers put a top-plate strip between two star strips. S_TP stands
+to its right, two 3 um fingers level with S_T's top, with its shared middle strip on the top plate
+and its outer strips on the slice's VSS line, above a substrate tap. The kit's
 generator covers every strip end to end with Via1 and Metal2, so the two nets' Metal2 ran side by
 side along the whole finger, and the top-plate dummy stood at the finger pitch from a star strip:
 5.0 fF from each top plate to the star. S_T now has Via1 and Metal2 on its star strips' lower half
@@ -92,11 +94,11 @@ and on its top-plate strip's upper half only, where each net's Via2 lands (the g
    * - Extracted (Magic, as ``signoff`` runs it)
      - Each
    * - star net (VSGP, VSGN) wiring
-     - 42.1 fF, 27.6 fF of it to VSS and 2.4 to 2.5 fF to each top plate
+     - 41.9 fF, 27.8 fF of it to VSS and 2.3 to 2.4 fF to each top plate
    * - top plate wiring
-     - 6.4 to 6.6 fF, 2.4 to 2.5 fF of it to the star
+     - 7.2 to 7.5 fF, 2.3 to 2.4 fF of it to the star
    * - ST, STB and PRE lines
-     - 17.0, 12.2 to 12.3 and 16.0 to 16.1 fF, at most 0.39 fF to the star
+     - 17.0 to 17.1, 12.2 to 12.5 and 16.8 to 17.1 fF, at most 0.39 fF to the star
 
 The row ``sampler_spread`` holds the spread of the five slices' sampling instants, with equal
 160 fF loads and each S_T opened by ``nesta_sampctl`` as in the converter, to 2.5 ps (the skew

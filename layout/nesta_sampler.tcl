@@ -109,7 +109,7 @@ proc strip_span {width flipped} {
 proc slice {k x y} {
     global side finger_pitch dummy_dx
 
-    # S_T, its half-size dummy on the left, S_TP on the right.
+    # S_T, its half-size dummy on the left, S_TP on the right, its two fingers level with S_T's top.
     # The generator covers every strip end to end with Via1 and Metal2, which put the star's and
     # the top plate's Metal2 side by side along the whole finger (5.0 fF between them, 4.6 fF of it
     # inside S_T). S_T's star strips keep them on their lower half and its top-plate strip on its
@@ -117,11 +117,12 @@ proc slice {k x y} {
     # 2.4 fF, the Metal1 strips alone.
     set name [expr {$side > 0 ? "p" : "n"}]
     set y_st [expr {$y + 2.6}]
-    set y_tp [expr {$y + 4.6}]
+    set y_tp [expr {$y + 3.6}]
+    set xr [expr {$x + 1.55}]
     set xd [expr {$x - $dummy_dx}]
     device xt${name}$k 10 2 $x $y_st 0 viadrn +50 viasrc -50
     device xc${name}$k 5 1 $xd $y_st 0 viadrn -50 viasrc -50
-    device xr${name}$k 1 1 [expr {$x + 1.3}] $y_tp 0
+    device xr${name}$k 6 2 $xr $y_tp 0 viadrn +50 viasrc -50
     lassign [strip_span 5 0] low high
 
     # star band: the two outer S_T strips
@@ -131,16 +132,15 @@ proc slice {k x y} {
             [expr {$x + $dx + 0.1}] [expr {$y + 2.5}]
     }
 
-    # top-plate band, 3.3 um by 2.05 um of Metal3 (0.14 ohm end to end): the shared S_T strip,
-    # both dummy strips and the S_TP drain
-    rect m3 [expr {$xd - 0.355}] [expr {$y + 2.8}] [expr {$x + 1.145}] [expr {$y + 4.85}]
+    # top-plate band, 3.9 um by 2.05 um of Metal3 (0.17 ohm end to end): the shared S_T strip,
+    # both dummy strips and the shared S_TP strip
+    rect m3 [expr {$xd - 0.355}] [expr {$y + 2.8}] [expr {$xr + 0.15}] [expr {$y + 4.85}]
     foreach sx [list $x [expr {$xd - 0.255}] [expr {$xd + 0.255}]] {
         via via2 [expr {$sx - 0.1}] [expr {$y + 2.85}] \
             [expr {$sx + 0.1}] [expr {$y_st + $high - 0.05}]
     }
-    lassign [strip_span 1 0] tp_low tp_high
-    via via2 [expr {$x + 0.945}] [expr {$y_tp + $tp_low + 0.05}] \
-        [expr {$x + 1.145}] [expr {$y_tp + $tp_high - 0.05}]
+    lassign [strip_span 3 0] tp_low tp_high
+    via via2 [expr {$xr - 0.1}] [expr {$y_tp + 0.05}] [expr {$xr + 0.1}] [expr {$y_tp + $tp_high - 0.05}]
 
     # top-plate strap: 4.5 um by 2.0 um of Metal5, 2.25 squares at 88 mohm/sq, 0.20 ohm
     via via3 [expr {$x - 0.8}] [expr {$y + 3.0}] [expr {$x + 0.8}] [expr {$y + 4.6}] 0 0 0.1 0.1
@@ -149,21 +149,27 @@ proc slice {k x y} {
     set plate [expr {$side > 0 ? "TOPP$k" : "TOPN$k"}]
     pin $plate m5 [expr {$x - 1.0}] [expr {$y + 7.0}] [expr {$x + 1.0}] [expr {$y + 7.4}]
 
-    # substrate tap and S_TP source on the slice's VSS line
-    tap [expr {$x + 1.3}] [expr {$y + 0.6}] [expr {$x + 1.8}] [expr {$y + 3.2}]
-    via via1 [expr {$x + 1.455}] [expr {$y + 0.7}] [expr {$x + 1.655}] [expr {$y + 3.1}]
-    rect m3 [expr {$x + 1.455}] [expr {$y + 0.64}] [expr {$x + 1.655}] [expr {$y + 4.87}]
-    via via2 [expr {$x + 1.455}] [expr {$y + 0.7}] [expr {$x + 1.655}] [expr {$y + 3.1}]
-    via via2 [expr {$x + 1.455}] [expr {$y_tp + $tp_low + 0.05}] \
-        [expr {$x + 1.655}] [expr {$y_tp + $tp_high - 0.05}]
-    via via3 [expr {$x + 1.455}] [expr {$y + 0.7}] [expr {$x + 1.655}] [expr {$y + 4.77}]
+    # substrate tap below S_TP and its two outer strips on the slice's VSS line; the inner strip's
+    # Metal2 stops halfway up, so a Metal2 bar joins the outer two below it
+    set vss_x [expr {$xr + 0.51}]
+    tap [expr {$vss_x - 0.25}] [expr {$y + 0.6}] [expr {$vss_x + 0.25}] [expr {$y + 1.6}]
+    via via1 [expr {$vss_x - 0.1}] [expr {$y + 0.7}] [expr {$vss_x + 0.1}] [expr {$y + 1.5}]
+    rect m3 [expr {$vss_x - 0.1}] [expr {$y + 0.64}] [expr {$vss_x + 0.1}] [expr {$y + 3.5}]
+    via via2 [expr {$vss_x - 0.1}] [expr {$y + 0.7}] [expr {$vss_x + 0.1}] [expr {$y + 1.5}]
+    rect m2 [expr {$xr - 0.61}] [expr {$y_tp + $tp_low}] [expr {$xr + 0.61}] \
+        [expr {$y_tp + $tp_low + 0.3}]
+    via via2 [expr {$vss_x - 0.1}] [expr {$y_tp + $tp_low + 0.05}] [expr {$vss_x + 0.1}] \
+        [expr {$y_tp - 0.15}]
+    via via3 [expr {$vss_x - 0.1}] [expr {$y + 0.7}] [expr {$vss_x + 0.1}] [expr {$y + 3.4}]
 
     # gates up to Metal3
     via via2 [expr {$x - 0.3}] [expr {$y + 5.125}] [expr {$x + 0.3}] [expr {$y + 5.325}] 0 0 0.005 0
     rect m3 [expr {$x - 0.305}] [expr {$y + 5.125}] [expr {$x + 0.305}] [expr {$y + 6.35}]
     rect m3 [expr {$x - 3.35}] [expr {$y + 6.05}] [expr {$x + 0.305}] [expr {$y + 6.35}]
-    # the single-finger gate contacts are below the Metal2 minimum area, so they are lengthened
-    foreach {dx stub top} [list -$dummy_dx [expr {-$dummy_dx - 0.55}] 5.8 1.3 1.4 6.9] {
+    via via2 [expr {$xr - 0.3}] [expr {$y + 5.125}] [expr {$xr + 0.3}] [expr {$y + 5.325}] 0 0 0.005 0
+    rect m3 [expr {$xr - 0.305}] [expr {$y + 5.125}] [expr {$xr + 0.305}] [expr {$y + 6.9}]
+    # the single-finger gate contact is below the Metal2 minimum area, so it is lengthened
+    foreach {dx stub top} [list -$dummy_dx [expr {-$dummy_dx - 0.55}] 5.8] {
         rect m2 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + 5.85}]
         via via2 [expr {$x + $dx - 0.1}] [expr {$y + 5.125}] [expr {$x + $dx + 0.1}] \
             [expr {$y + 5.325}] 0 0 0 0.045
@@ -173,7 +179,7 @@ proc slice {k x y} {
     }
     # one Metal3 piece for STB, because its via beside the dummy's gate stub left a 0.15 um notch
     rect m3 [expr {$xd - 0.55}] [expr {$y + 5.08}] [expr {$xd + 0.1}] [expr {$y + 5.8}]
-    rect m3 [expr {$x - 2.6}] [expr {$y + 6.6}] [expr {$x + 1.4}] [expr {$y + 6.9}]
+    rect m3 [expr {$x - 2.6}] [expr {$y + 6.6}] [expr {$xr + 0.305}] [expr {$y + 6.9}]
 
     # gate lines on Metal5 over a VSS shield on Metal4
     # Every line runs straight from -line_top to line_top whatever the slice's height, and the shield
@@ -206,9 +212,9 @@ proc slice {k x y} {
     rect via4 [expr {$x - 4.05}] 1.5 [expr {$x - 3.85}] 1.7
     rect via4 [expr {$x - 4.05}] [expr {$line_top - 0.7}] [expr {$x - 3.85}] [expr {$line_top - 0.5}]
 
-    # S_TP source down to the VSS bar
-    rect m4 [expr {$x + 1.455}] 0 [expr {$x + 1.655}] [expr {$y + 4.87}]
-    via via3 [expr {$x + 1.455}] -0.3 [expr {$x + 1.655}] 0.3 0 0 0 0
+    # S_TP sources down to the VSS bar
+    rect m4 [expr {$vss_x - 0.1}] 0 [expr {$vss_x + 0.1}] [expr {$y + 3.5}]
+    via via3 [expr {$vss_x - 0.1}] -0.3 [expr {$vss_x + 0.1}] 0.3 0 0 0 0
 }
 
 proc half {} {

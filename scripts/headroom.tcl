@@ -22,7 +22,9 @@ namespace eval headroom {
         isosub {isolated well} nwell n-well
     }
 
-    # the oxide sees gate to bulk only while the channel is off, and gate to source or drain otherwise
+    # the oxide sees gate to bulk only while the channel is off, and gate to source or drain otherwise.
+    # The off state's end is read between table points, so that a fast gate ramp reads the same
+    # whatever the simulator's step.
     variable conducting 0.4
 
     # the gate only approaches an input at VSS, so 10 mV above the input counts as reached
@@ -30,9 +32,19 @@ namespace eval headroom {
 
     # gate level and input are read this long before the release edge
     variable settled 0.3e-9
+
+    # the pairs that a device rating bounds, and the figure of each
+    variable rated_pairs {
+        "gate to source" gate_source_v
+        "gate to drain" gate_drain_v
+        "gate to bulk" gate_bulk_v
+        "drain to source" drain_source_v
+    }
 }
 
-# devices of one subcircuit: {ports devices}, each device {name model nodes}
+# devices of one subcircuit: {ports devices}, each device {name model nodes}; an instance of
+# another subcircuit of the same file is flattened, its devices named INSTANCE.DEVICE and its inner
+# nodes INSTANCE.NODE
 proc headroom::read_netlist {path subckt} {
     if {![file readable $path]} {
         error "no netlist at $path"
@@ -57,52 +69,102 @@ proc headroom::read_netlist {path subckt} {
         lappend lines [list $number $line]
     }
 
-    set found 0
-    set inside 0
-    set ports {}
-    set devices {}
+    # every subcircuit of the file: name -> {ports body}, body a list of {where words}
+    set circuits [dict create]
+    set inside ""
     foreach entry $lines {
         lassign $entry number line
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
-            if {$inside} {
-                error "$path:$number: .subckt inside $subckt"
+            if {$inside ne ""} {
+                error "$path:$number: .subckt inside $inside"
             }
-            if {[string equal -nocase [lindex $words 1] $subckt]} {
-                if {$found} {
-                    error "$path:$number: $subckt defined twice"
-                }
-                set found 1
-                set inside 1
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] >= 0} break
-                    lappend ports [string tolower $word]
-                }
+            set inside [string tolower [lindex $words 1]]
+            if {[dict exists $circuits $inside]} {
+                error "$path:$number: [lindex $words 1] defined twice"
             }
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} break
+                lappend ports [string tolower $word]
+            }
+            dict set circuits $inside [list $ports {}]
             continue
         }
         if {$first eq ".ends"} {
-            set inside 0
+            set inside ""
             continue
         }
-        if {$inside} {
-            set device [device "$path:$number" $words]
-            if {[llength $device] > 0} {
-                lappend devices $device
-            }
+        if {$inside ne ""} {
+            lassign [dict get $circuits $inside] ports body
+            lappend body [list "$path:$number" $words]
+            dict set circuits $inside [list $ports $body]
         }
     }
-    if {!$found} {
+    set name [string tolower $subckt]
+    if {![dict exists $circuits $name]} {
         error "$path: no subcircuit $subckt"
     }
-    if {$inside} {
+    if {$inside eq $name} {
         error "$path: $subckt has no .ends"
     }
+
+    set ports [lindex [dict get $circuits $name] 0]
+    set devices [flatten $circuits $name {} [list $name]]
     if {[llength $devices] == 0} {
         error "$path: $subckt has no devices"
     }
     return [list $ports $devices]
+}
+
+# devices of subcircuit name with its ports renamed by map, inner nodes and names under prefix
+proc headroom::flatten {circuits name map within {prefix ""}} {
+    lassign [dict get $circuits $name] ports body
+    set devices {}
+    foreach entry $body {
+        lassign $entry where words
+        set last [expr {[llength $words] - 1}]
+        while {$last > 0 && [string first = [lindex $words $last]] >= 0} {
+            incr last -1
+        }
+        set model [string tolower [lindex $words $last]]
+        if {![dict exists $circuits $model]} {
+            set device [device $where $words]
+            if {[llength $device] == 0} continue
+            lassign $device device_name device_model nodes
+            set renamed {}
+            foreach node $nodes {
+                lappend renamed [rename_node $node $map $prefix]
+            }
+            lappend devices [list $prefix$device_name $device_model $renamed]
+            continue
+        }
+
+        set instance [lindex $words 0]
+        if {$model in $within} {
+            error "$where: $instance: $model instantiates itself"
+        }
+        set child_ports [lindex [dict get $circuits $model] 0]
+        set nodes [string tolower [lrange $words 1 [expr {$last - 1}]]]
+        if {[llength $nodes] != [llength $child_ports]} {
+            error "$where: $instance has [llength $nodes] nodes, $model takes [llength $child_ports]"
+        }
+        set child_map [dict create]
+        foreach port $child_ports node $nodes {
+            dict set child_map $port [rename_node $node $map $prefix]
+        }
+        lappend devices {*}[flatten $circuits $model $child_map [concat $within $model] \
+            "$prefix$instance."]
+    }
+    return $devices
+}
+
+proc headroom::rename_node {node map prefix} {
+    if {[dict exists $map $node]} {
+        return [dict get $map $node]
+    }
+    return [string tolower $prefix]$node
 }
 
 # one instance line; kit wire parasitics stand for routing, not devices, and give nothing
@@ -134,12 +196,36 @@ proc headroom::device {where words} {
     return [list $name $model $nodes]
 }
 
+# the nodes that the devices use, ports first
 proc headroom::nodes {ports devices} {
-    set result $ports
+    set used {}
     foreach device $devices {
         foreach node [lindex $device 2] {
-            if {$node ni $result} {
-                lappend result $node
+            if {$node ni $used} {
+                lappend used $node
+            }
+        }
+    }
+    set result {}
+    foreach node [concat $ports $used] {
+        if {$node in $used && $node ni $result} {
+            lappend result $node
+        }
+    }
+    return $result
+}
+
+# devices whose names match any of the glob patterns, in any case
+proc headroom::select {devices patterns} {
+    if {[llength $patterns] == 0} {
+        return $devices
+    }
+    set result {}
+    foreach device $devices {
+        foreach pattern $patterns {
+            if {[string match -nocase $pattern [lindex $device 0]]} {
+                lappend result $device
+                break
             }
         }
     }
@@ -172,12 +258,14 @@ proc headroom::pair_name {model first second} {
 }
 
 # largest voltage across any counted pair of any device of the given instances:
-# dict of volts, device, pair, time, and the largest gate to bulk left out while conducting
+# dict of volts, device, pair, time, the largest gate to bulk left out while conducting, and
+# by_pair, the same dict of volts, device and time for each pair name
 proc headroom::worst {table instances devices} {
     variable conducting
     set times [measure::column $table time]
     set worst [dict create volts -1.0 device {} pair {} time 0.0]
     set skipped [dict create volts 0.0 device {}]
+    set by_pair [dict create]
 
     foreach instance $instances {
         foreach device $devices {
@@ -195,27 +283,62 @@ proc headroom::worst {table instances devices} {
                     set drain [lindex $columns 0]
                     set source [lindex $columns 2]
                 }
+                set largest -1.0
+                set time 0.0
                 set index -1
+                set previous_margin {}
                 foreach va $a vb $b {
                     incr index
                     set volts [expr {abs($va - $vb)}]
-                    if {$gate_bulk
-                            && ($sense * ($va - [lindex $source $index]) > $conducting
-                                || $sense * ($va - [lindex $drain $index]) > $conducting)} {
-                        if {$volts > [dict get $skipped volts]} {
-                            set skipped [dict create volts $volts device $instance.$name]
+                    if {$gate_bulk} {
+                        set margin [expr {max($sense * ($va - [lindex $source $index]),
+                            $sense * ($va - [lindex $drain $index])) - $conducting}]
+
+                        # the gate crossed the conducting level between two points: the off state
+                        # ends there, at a gate to bulk read between the two
+                        if {$previous_margin ne "" && ($margin > 0.0) != ($previous_margin > 0.0)} {
+                            set fraction [expr {$previous_margin / ($previous_margin - $margin)}]
+                            set edge [expr {abs($previous_difference
+                                + $fraction * ($va - $vb - $previous_difference))}]
+                            if {$edge > $largest} {
+                                set largest $edge
+                                set time [expr {$previous_time
+                                    + $fraction * ([lindex $times $index] - $previous_time)}]
+                            }
                         }
-                        continue
+                        set previous_margin $margin
+                        set previous_difference [expr {$va - $vb}]
+                        set previous_time [lindex $times $index]
+
+                        if {$margin > 0.0} {
+                            if {$volts > [dict get $skipped volts]} {
+                                set skipped [dict create volts $volts device $instance.$name]
+                            }
+                            continue
+                        }
                     }
-                    if {$volts > [dict get $worst volts]} {
-                        set worst [dict create volts $volts device $instance.$name \
-                            pair [pair_name $model $first $second] time [lindex $times $index]]
+                    if {$volts > $largest} {
+                        set largest $volts
+                        set time [lindex $times $index]
                     }
+                }
+                if {$largest < 0.0} continue
+
+                set pair_name [pair_name $model $first $second]
+                if {$largest > [dict get $worst volts]} {
+                    set worst [dict create volts $largest device $instance.$name pair $pair_name \
+                        time $time]
+                }
+                if {![dict exists $by_pair $pair_name]
+                        || $largest > [dict get $by_pair $pair_name volts]} {
+                    dict set by_pair $pair_name \
+                        [dict create volts $largest device $instance.$name time $time]
                 }
             }
         }
     }
     dict set worst skipped $skipped
+    dict set worst by_pair $by_pair
     return $worst
 }
 
@@ -285,24 +408,156 @@ proc headroom::gate_timing {table instances gates release vdd} {
     return $result
 }
 
-# the bench's lines: a comment naming the largest pair, then the figures
-proc headroom::report {arguments} {
-    set options [dict create -table headroom.txt -gates {} -release {}]
+# the largest of several results of worst, by_pair merged
+proc headroom::merge {results} {
+    set merged [dict create volts -1.0 device {} pair {} time 0.0]
+    set skipped [dict create volts 0.0 device {}]
+    set by_pair [dict create]
+    foreach result $results {
+        if {[dict get $result volts] > [dict get $merged volts]} {
+            foreach key {volts device pair time} {
+                dict set merged $key [dict get $result $key]
+            }
+        }
+        if {[dict get $result skipped volts] > [dict get $skipped volts]} {
+            set skipped [dict get $result skipped]
+        }
+        dict for {pair worst} [dict get $result by_pair] {
+            if {![dict exists $by_pair $pair]
+                    || [dict get $worst volts] > [dict get $by_pair $pair volts]} {
+                dict set by_pair $pair $worst
+            }
+        }
+    }
+    dict set merged skipped $skipped
+    dict set merged by_pair $by_pair
+    return $merged
+}
+
+# options and groups of the command line; each -netlist starts a group of -subckt, -instances,
+# -devices and -label
+proc headroom::arguments {arguments} {
     if {[llength $arguments] % 2 != 0} {
-        error "usage: headroom.tcl -netlist FILE -subckt NAME -instances X1,X2 ?-table FILE?\
+        error "usage: headroom.tcl -netlist FILE -subckt NAME -instances X1,X2 ?-devices PATTERN,..?\
+            ?-label NAME? ?-netlist ...? ?-table FILE? ?-report headroom|pairs?\
             ?-gates GATE:INPUT,.. -release PORT? ?-vdd VOLTS?"
     }
+    set options [dict create -table headroom.txt -gates {} -release {} -report headroom]
+    set groups {}
+    set group {}
     foreach {key value} $arguments {
-        if {$key ni {-netlist -subckt -instances -table -gates -release -vdd}} {
-            error "unknown option $key"
+        switch -- $key {
+            -netlist {
+                if {[dict size $group] > 0} {
+                    lappend groups $group
+                }
+                set group [dict create -netlist $value]
+            }
+            -subckt - -instances - -devices - -label {
+                if {[dict exists $group $key]} {
+                    error "$key given twice for one -netlist"
+                }
+                dict set group $key $value
+            }
+            -table - -gates - -release - -vdd - -report {
+                dict set options $key $value
+            }
+            default {
+                error "unknown option $key"
+            }
         }
-        dict set options $key $value
     }
-    foreach key {-netlist -subckt -instances} {
-        if {![dict exists $options $key]} {
-            error "$key is missing"
+    if {[dict size $group] > 0} {
+        lappend groups $group
+    }
+    if {[llength $groups] == 0} {
+        error "-netlist is missing"
+    }
+    foreach group $groups {
+        foreach key {-netlist -subckt -instances} {
+            if {![dict exists $group $key]} {
+                error "$key is missing"
+            }
         }
     }
+    if {[dict get $options -report] ni {headroom pairs}} {
+        error "-report is headroom or pairs, not [dict get $options -report]"
+    }
+    if {[dict get $options -gates] ne "" && [llength $groups] != 1} {
+        error "-gates takes one -netlist"
+    }
+    foreach group $groups {
+        if {[dict exists $group -label] && [dict get $options -report] ne "pairs"} {
+            error "-label needs -report pairs"
+        }
+    }
+    return [list $options $groups]
+}
+
+# the bench's lines: a comment naming the largest pair, then the figures
+proc headroom::report {arguments} {
+    variable rated_pairs
+    lassign [arguments $arguments] options groups
+    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
+    set table [measure::read_table [file join $folder [dict get $options -table]]]
+
+    # results by label, in the order the labels first appear
+    set results [dict create]
+    foreach group $groups {
+        set subckt [dict get $group -subckt]
+        lassign [read_netlist [dict get $group -netlist] $subckt] ports devices
+        set patterns {}
+        if {[dict exists $group -devices]} {
+            set patterns [split [dict get $group -devices] ,]
+            set devices [select $devices $patterns]
+            if {[llength $devices] == 0} {
+                error "no device of $subckt matches [join $patterns ,]"
+            }
+        }
+        set instances [string tolower [split [dict get $group -instances] ,]]
+        foreach instance $instances {
+            foreach node [nodes $ports $devices] {
+                measure::column $table $instance.$node
+            }
+        }
+        set label [expr {[dict exists $group -label] ? [dict get $group -label] : ""}]
+        dict lappend results $label [worst $table $instances $devices]
+    }
+
+    set lines {}
+    if {[dict get $options -report] eq "pairs"} {
+        set figures {}
+        dict for {label group_results} $results {
+            set worst [merge $group_results]
+            set prefix [expr {$label eq "" ? "" : "${label}_"}]
+            set heading [expr {$label eq "" ? "" : "$label, "}]
+            set gate -1.0
+            foreach {pair figure} $rated_pairs {
+                if {![dict exists $worst by_pair $pair]} {
+                    error "no device has a $pair pair"
+                }
+                set largest [dict get $worst by_pair $pair]
+                set volts [dict get $largest volts]
+                lappend lines [format "# %slargest %s: %s, %.4f V at %.3f ns" $heading $pair \
+                    [dict get $largest device] $volts [expr {[dict get $largest time] / 1e-9}]]
+                lappend figures [format "%s%s = %.5g" $prefix $figure $volts]
+                if {$pair ne "drain to source"} {
+                    set gate [expr {max($gate, $volts)}]
+                }
+            }
+            set skipped [dict get $worst skipped]
+            if {[dict get $skipped device] ne ""} {
+                lappend lines [format "# %sgate to bulk while conducting, not counted: %.4f V on %s" \
+                    $heading [dict get $skipped volts] [dict get $skipped device]]
+            }
+            lappend figures [format "%sgate_v = %.5g" $prefix $gate]
+        }
+        return [concat $lines $figures]
+    }
+
+    set worst [merge [concat {*}[dict values $results]]]
+    set skipped [dict get $worst skipped]
+
     if {[dict exists $options -vdd]} {
         set vdd [dict get $options -vdd]
     } elseif {[info exists ::env(SIGNOFF_VDD)]} {
@@ -310,23 +565,9 @@ proc headroom::report {arguments} {
     } else {
         error "no -vdd and SIGNOFF_VDD is not set"
     }
-    set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
-    set instances [string tolower [split [dict get $options -instances] ,]]
-
-    lassign [read_netlist [dict get $options -netlist] [dict get $options -subckt]] ports devices
-    set table [measure::read_table [file join $folder [dict get $options -table]]]
-    foreach instance $instances {
-        foreach node [nodes $ports $devices] {
-            measure::column $table $instance.$node
-        }
-    }
-
-    set worst [worst $table $instances $devices]
     set volts [dict get $worst volts]
-    set lines {}
     lappend lines [format "# largest pair: %s %s, %.4f V at %.3f ns" [dict get $worst device] \
         [dict get $worst pair] $volts [expr {[dict get $worst time] / 1e-9}]]
-    set skipped [dict get $worst skipped]
     if {[dict get $skipped device] ne ""} {
         lappend lines [format "# gate to bulk while conducting, not counted: %.4f V on %s" \
             [dict get $skipped volts] [dict get $skipped device]]
@@ -348,6 +589,7 @@ proc headroom::report {arguments} {
         if {$release eq ""} {
             error "-gates needs -release"
         }
+        set instances [string tolower [split [dict get [lindex $groups 0] -instances] ,]]
         set timing [gate_timing $table $instances $gates $release $vdd]
         set ramp 0.0
         set slowest 0.0

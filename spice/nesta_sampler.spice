@@ -4,9 +4,12 @@
 XMTP TOPP ST VSGP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMTN TOPN ST VSGN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* S_TP, only resets the top plate, so small
-XMRP TOPP PRE VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMRN TOPN PRE VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* S_TP, the top plate's only hold until S_T closes 2.5 ns into the track
+* 6 um: a 1.3 V pin step in that time drove a 1 um S_TP's plate to -0.56 V at ff_hot, past the gate
+* rating of S_TP and of the dummy below; 10 um pulls the higher plate down so fast that its floating
+* bottom plates dip and S_B nears 1.5 V drain to source
+XMRP TOPP PRE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XMRN TOPN PRE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 
 * half-size dummies take back the charge S_T leaves on the top plate
 XMCP TOPP STB TOPP VSS sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u

@@ -45,7 +45,9 @@ proc gate_devices {names} {
     return $result
 }
 
-# one conducting row, then one off row with the gate far from the bulk
+# one conducting row, then one off row with the gate far from the bulk; XM's gate reaches 0.4 V over
+# its source and drain 5/7 of the way from the first row to the second, at 1.9 - 0.4 * 5/7 V, and
+# XQ's halfway, at 1.4 V from its bulk
 set gate_rows {
     {0.0 1.9 1.0 1.0 -0.4 0.2 0.2}
     {1e-9 1.5 1.3 1.3 0.0 0.2 0.2}
@@ -85,7 +87,7 @@ test headroom_worst_either_order {
     foreach order [list $devices [lreverse $devices]] {
         set worst [headroom::worst [gate_table $gate_rows] x1 $order]
         check_equal [dict get $worst device] x1.XM
-        check_close [dict get $worst volts] 1.5 1e-9
+        check_close [dict get $worst volts] [expr {1.9 - 0.4 * 5 / 7.0}] 1e-9
     }
 }
 
@@ -107,15 +109,15 @@ test headroom_each_pair_counted {
 
 test headroom_gate_bulk_only_while_off {
     set worst [headroom::worst [gate_table $gate_rows] x1 [gate_devices XM]]
-    check_close [dict get $worst volts] 1.5 1e-9
+    check_close [dict get $worst volts] [expr {1.9 - 0.4 * 5 / 7.0}] 1e-9
     check_equal [dict get $worst pair] "gate to bulk"
-    check_close [dict get $worst time] 1e-9 1e-15
+    check_close [dict get $worst time] [expr {5e-9 / 7}] 1e-15
     check_close [dict get $worst skipped volts] 1.9 1e-9
 
     set worst [headroom::worst [gate_table $gate_rows] x1 [gate_devices XQ]]
-    check_close [dict get $worst volts] 1.2 1e-9
+    check_close [dict get $worst volts] 1.4 1e-9
     check_equal [dict get $worst pair] "gate to bulk"
-    check_close [dict get $worst time] 1e-9 1e-15
+    check_close [dict get $worst time] 0.5e-9 1e-15
     check_close [dict get $worst skipped volts] 1.6 1e-9
 }
 
@@ -269,4 +271,152 @@ test headroom_gate_never_released_fails {
     }
     dict set table x1.bootn $held
     check_error {headroom::gate_timing $table x1 {{bootn inn}} rel 1.2} "does not reach its input"
+}
+
+# slices flattened into their parent: two rows with a known largest voltage on each rated pair.
+# XS1.XMT is off in the first row and conducting in the second, and its gate reaches 0.4 V over the
+# star 1/7 of the way, at 1.4 + 0.1/7 V from its bulk; slice 0's XMS reaches it at 0.4 V.
+proc nested_devices {} {
+    return [lindex [headroom::read_netlist [file join $::cases headroom_nested.spice] nested] 1]
+}
+
+proc nested_arguments {args} {
+    return [concat [list -table [file join $::cases headroom_nested.txt] -report pairs \
+        -netlist [file join $::cases headroom_nested.spice] -subckt nested -instances x1] $args]
+}
+
+test headroom_nested_netlist_flattened {
+    lassign [headroom::read_netlist [file join $cases headroom_nested.spice] nested] ports devices
+    check_equal $ports {g g0 g1 gd top0 top1 vss}
+    check_equal [llength $devices] 9
+    check_equal [lindex $devices 0] {XMG sg13_lv_nmos {star g vss vss}}
+    check_equal [lindex $devices 3] {XS0.XMR sg13_lv_nmos {top0 g xs0.mid vss}}
+    check_equal [lindex $devices 8] {XS1.XMS sg13_lv_nmos {xs1.mid gd vss vss}}
+    check_equal [headroom::nodes $ports $devices] {g g0 g1 gd top0 top1 vss star xs0.mid xs1.mid}
+}
+
+test headroom_pairs_known_answer {
+    set worst [headroom::worst [measure::read_table [file join $cases headroom_nested.txt]] x1 \
+        [nested_devices]]
+    foreach {pair volts device time} {
+        "gate to source" 1.6 x1.XS1.XMT 1e-9
+        "gate to drain" 1.55 x1.XS0.XMR 1e-9
+        "gate to bulk" 1.4142857142857 x1.XS1.XMT 0.142857142857e-9
+        "drain to source" 1.3 x1.XS1.XMS 0.0
+    } {
+        check_close [dict get $worst by_pair $pair volts] $volts 1e-9
+        check_equal [dict get $worst by_pair $pair device] $device
+        check_close [dict get $worst by_pair $pair time] $time 1e-15
+    }
+    check_close [dict get $worst skipped volts] 1.5 1e-9
+    check_equal [dict get $worst skipped device] x1.XS1.XMT
+}
+
+test headroom_pairs_report_lines {
+    set lines [headroom::report [nested_arguments]]
+    check_equal [lindex $lines 0] "# largest gate to source: x1.XS1.XMT, 1.6000 V at 1.000 ns"
+    check_equal [lrange $lines end-4 end] [list "gate_source_v = 1.6" "gate_drain_v = 1.55" \
+        "gate_bulk_v = 1.4143" "drain_source_v = 1.3" "gate_v = 1.6"]
+}
+
+test headroom_pairs_either_order {
+    set table [measure::read_table [file join $cases headroom_nested.txt]]
+    set devices [nested_devices]
+    foreach order [list $devices [lreverse $devices]] {
+        set worst [headroom::worst $table x1 $order]
+        check_equal [dict get $worst by_pair "gate to drain" device] x1.XS0.XMR
+        check_equal [dict get $worst by_pair "drain to source" device] x1.XS1.XMS
+    }
+    set first [headroom::worst $table x1 [headroom::select $devices xs0.*]]
+    set second [headroom::worst $table x1 [headroom::select $devices xs1.*]]
+    foreach order [list [list $first $second] [list $second $first]] {
+        set merged [headroom::merge $order]
+        check_close [dict get $merged by_pair "gate to source" volts] 1.6 1e-9
+        check_close [dict get $merged by_pair "gate to drain" volts] 1.55 1e-9
+        check_equal [dict get $merged device] x1.XS1.XMT
+    }
+}
+
+# slice 0 alone, whose gate to drain of 1.55 V is the largest gate figure
+test headroom_device_patterns {
+    set lines [headroom::report [nested_arguments -devices XS0.*]]
+    check_equal [lrange $lines end-4 end] [list "gate_source_v = 1.45" "gate_drain_v = 1.55" \
+        "gate_bulk_v = 0.4" "drain_source_v = 1.2" "gate_v = 1.55"]
+    check_error {headroom::report [nested_arguments -devices xq*]} "no device of nested matches xq*"
+}
+
+test headroom_groups_add_up {
+    set pair [list -netlist [file join $cases headroom_pair.spice] -subckt pair -instances x1]
+    set table [write_case ""]
+    set channel [open $table w]
+    puts $channel " time x1.g x1.g0 x1.g1 x1.gd x1.top0 x1.top1 x1.vss x1.star x1.xs0.mid x1.xs1.mid x1.in x1.out x1.top x1.vdd"
+    puts $channel " 0 0 0 1.4 0 0 1.3 0 1.2 0 1.3 0 1.2 1.2 1.2"
+    puts $channel " 1e-9 1.2 0 1.5 1.1 -0.35 0.2 0 -0.1 0 0.6 -0.5 1.2 1.2 1.2"
+    close $channel
+    foreach order [list [concat [nested_arguments] $pair] [concat $pair [nested_arguments]]] {
+        set lines [headroom::report [concat $order -table $table]]
+        check_equal [lindex $lines end-4] "gate_source_v = 1.7"
+        check_equal [lindex $lines end-2] "gate_bulk_v = 1.4143"
+    }
+}
+
+# the same table, each group under its own label: slice 1's switch and the inverter's PMOS
+test headroom_labels_apart {
+    set table [write_case ""]
+    set channel [open $table w]
+    puts $channel " time x1.g x1.g0 x1.g1 x1.gd x1.top0 x1.top1 x1.vss x1.star x1.xs0.mid x1.xs1.mid x1.in x1.out x1.top x1.vdd"
+    puts $channel " 0 0 0 1.4 0 0 1.3 0 1.2 0 1.3 0 1.2 1.2 1.2"
+    puts $channel " 1e-9 1.2 0 1.5 1.1 -0.35 0.2 0 -0.1 0 0.6 -0.5 1.2 1.2 1.2"
+    close $channel
+    set lines [headroom::report [concat [nested_arguments -label slices] \
+        -netlist [file join $cases headroom_pair.spice] -subckt pair -instances x1 -label pair \
+        -table $table]]
+    check_equal [lsearch -inline -all $lines "*gate_v = *"] {{slices_gate_v = 1.6} {pair_gate_v = 1.7}}
+    check_equal [lsearch -inline $lines "pair_drain_source_v = *"] "pair_drain_source_v = 1.2"
+    check_equal [lindex $lines 0] "# slices, largest gate to source: x1.XS1.XMT, 1.6000 V at 1.000 ns"
+    check_error {headroom::report [list -netlist [file join $cases headroom_pair.spice] -subckt pair \
+        -instances x1 -label pair -vdd 1.2]} "-label needs -report pairs"
+}
+
+# a gate ramp over a source and drain at 1.3 V leaves the off state at 1.7 V, however coarsely
+# it is sampled
+test headroom_gate_bulk_edge_between_points {
+    foreach step {0.4e-9 0.1e-9 0.013e-9} {
+        set table [dict create]
+        for {set t 0.0} {$t <= 2e-9 + 1e-15} {set t [expr {$t + $step}]} {
+            dict lappend table time $t
+            dict lappend table x1.g [expr {$t / 1e-9}]
+            foreach node {d s h e f} {
+                dict lappend table x1.$node 1.3
+            }
+            dict lappend table x1.vdd 1.2
+            dict lappend table x1.vss 0.0
+        }
+        set worst [headroom::worst $table x1 [gate_devices XM]]
+        check_close [dict get $worst by_pair "gate to bulk" volts] 1.7 1e-9
+        check_close [dict get $worst by_pair "gate to bulk" time] 1.7e-9 1e-15
+    }
+}
+
+test headroom_bad_arguments_fail {
+    check_error {headroom::report [nested_arguments -report volts]} "headroom or pairs, not volts"
+    check_error {headroom::report [nested_arguments -subckt other]} "-subckt given twice"
+    check_error {headroom::report [list -subckt nested -instances x1]} "-netlist is missing"
+    check_error {headroom::report [concat [nested_arguments] -netlist x.spice -instances x1]} \
+        "-subckt is missing"
+    check_error {headroom::report [concat [nested_arguments -report headroom -vdd 1.2] \
+        -netlist [file join $cases headroom_pair.spice] -subckt pair -instances x1 \
+        -gates top:in -release in]} "-gates takes one -netlist"
+}
+
+test headroom_garbled_nesting_fails {
+    set path [write_case ".subckt loop A VSS\nXL A VSS loop\n.ends\n"]
+    check_error {headroom::read_netlist $path loop} "loop instantiates itself"
+    set text [string map {"XS1 G1 G GD TOP1 STAR VSS" "XS1 G1 G GD TOP1 VSS"} \
+        [read [set channel [open [file join $cases headroom_nested.spice]]]]]
+    close $channel
+    check_error {headroom::read_netlist [write_case $text] nested} \
+        "XS1 has 5 nodes, nested_slice takes 6"
+    set path [write_case ".subckt outer A VSS\n.subckt inner B VSS\n.ends\n.ends\n"]
+    check_error {headroom::read_netlist $path outer} ".subckt inside outer"
 }

@@ -55,6 +55,10 @@ figure of every configuration the same.
 | Ramp driver headroom, over-range input | 0 V | -0.113 V | -0.162 V | -0.097 V | rampdrv |
 | Ramp driver release | 0.3 ns | 0.186 ns | 0.258 ns | 0.161 ns | rampdrv |
 | Comparator headroom, over-range input | 0 V | | | -0.063 V | cmpstress |
+| Sampler gate to source, drain or bulk (off), in range and over range (sampler_gate_rating*) | 1.65 V | 1.298, 1.435 V | 1.171, 1.236 V | 1.419, 1.575 V | rating |
+| Sampler drain to source, both inputs | 1.5 V | 0.808 V | 0.790 V | 0.792 V | rating |
+| S_B gate to source, drain or bulk (off), in range and over range (input_switch_gate_rating*) | 1.65 V | 1.198, 1.583 V | 1.199, 1.471 V | 1.249, 1.675 V | rating |
+| S_B drain to source, both inputs | 1.5 V | 1.388 V | 1.269 V | 1.454 V | rating |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | 0.041 LSB | 0.040 LSB | 0.043 LSB | carray |
 | Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.09 ps | 1.43 ps | 1.08 ps | sampler |
@@ -70,6 +74,14 @@ quantizer on 17 to 32. The model's bit weights are the mean of each top-plate st
 conversions a channel; read from the ramps' two conversions alone, as first built, they left 10 to 24
 words apart and the model 1.89 dB under the transistors at ss_cold ('Bit weights read along two
 paths only' in `doc/failures.rst`).
+
+The rating rows hold every device of the sampler and the S_B switches to the sg13_lv rating in the
+whole converter, with the pins swapped in range and over range (1.3 V and 0 V at ff_hot) twice, so
+that each channel tracks a new sign after converting the old one. With an over-range input the
+S_B gates pass 0.4 V above the pin as they turn on and read 1.675 V from gate to bulk at ff_hot,
+which stays open, and a pin step within 0.3 ns after a sampling edge takes the sampled channel's
+S_T dummy to 1.800 V ('Top plates below ground as an over-range input changes sign' in
+`doc/failures.rst`).
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
@@ -196,9 +208,9 @@ share, under a minute). Their results go to `build/sine`, `build/crossed` and `b
 |---|---|
 | spice/ | one subcircuit a file: the eight leaf cells, `nesta_channel`, `nesta_core`, and the co-simulation wrapper of the logic |
 | rtl/ | the logic in SystemVerilog: `nesta_seq`, `nesta_ring`, `nesta_out`, `nesta_logic`, the d_cosim wrapper `nesta_cosim` |
-| benches/ | ngspice decks: ramp, sine, skew, offset, cmpstress, settle, power, rampdrv, logic_probe, star, and the drawn cells' own carray and sampler; `lib/` holds the converter instance and bench drivers |
+| benches/ | ngspice decks: ramp, sine, skew, offset, cmpstress, settle, power, rampdrv, rating, logic_probe, star, and the drawn cells' own carray and sampler; `lib/` holds the converter instance and bench drivers |
 | model/ | the real-number model of the converter, `nesta_model.sv` |
-| scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist), SNDR, the model's parameter extraction, runner, linearity and word comparison, the flow figures, the word printer, and the datasheet's plots |
+| scripts/ | Tcl measurements: ramp, skew, headroom (every terminal pair of a subcircuit read from its netlist, or each pair that the device rating bounds), SNDR, the model's parameter extraction, runner, linearity and word comparison, the flow figures, the word printer, and the datasheet's plots |
 | flow/ | the logic's stock OpenROAD flow: its settings, SDC, hooks and the final timing script |
 | tests/ | Tcl tests of the measurements (`tests/run.tcl`), logic benches (`tests/logic/`), planted faults (`tests/faults/`), project inputs (`tests/cases/`: netlists and tables of the tests, the model's parameter files, the crossed-corner, sine and star configurations) |
 | layout/ | one Magic script for each drawn cell, `nesta_carray` and `nesta_sampler` |
