@@ -140,7 +140,8 @@ proc slice {k x y} {
             [expr {$sx + 0.1}] [expr {$y_st + $high - 0.05}]
     }
     lassign [strip_span 3 0] tp_low tp_high
-    via via2 [expr {$xr - 0.1}] [expr {$y_tp + 0.05}] [expr {$xr + 0.1}] [expr {$y_tp + $tp_high - 0.05}]
+    via via2 [expr {$xr - 0.1}] [expr {$y_tp + 0.05}] [expr {$xr + 0.1}] \
+        [expr {$y_tp + $tp_high - 0.05}]
 
     # top-plate strap: 4.5 um by 2.0 um of Metal5, 2.25 squares at 88 mohm/sq, 0.20 ohm
     via via3 [expr {$x - 0.8}] [expr {$y + 3.0}] [expr {$x + 0.8}] [expr {$y + 4.6}] 0 0 0.1 0.1
@@ -168,16 +169,10 @@ proc slice {k x y} {
     rect m3 [expr {$x - 3.35}] [expr {$y + 6.05}] [expr {$x + 0.305}] [expr {$y + 6.35}]
     via via2 [expr {$xr - 0.3}] [expr {$y + 5.125}] [expr {$xr + 0.3}] [expr {$y + 5.325}] 0 0 0.005 0
     rect m3 [expr {$xr - 0.305}] [expr {$y + 5.125}] [expr {$xr + 0.305}] [expr {$y + 6.9}]
-    # the single-finger gate contact is below the Metal2 minimum area, so it is lengthened
-    foreach {dx stub top} [list -$dummy_dx [expr {-$dummy_dx - 0.55}] 5.8] {
-        rect m2 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + 5.85}]
-        via via2 [expr {$x + $dx - 0.1}] [expr {$y + 5.125}] [expr {$x + $dx + 0.1}] \
-            [expr {$y + 5.325}] 0 0 0 0.045
-        rect m3 [expr {min($x + $dx - 0.1, $x + $stub)}] [expr {$y + 5.45}] \
-            [expr {max($x + $dx + 0.1, $x + $stub)}] [expr {$y + 5.8}]
-        rect m3 [expr {$x + $dx - 0.1}] [expr {$y + 5.08}] [expr {$x + $dx + 0.1}] [expr {$y + $top}]
-    }
-    # one Metal3 piece for STB, because its via beside the dummy's gate stub left a 0.15 um notch
+    # the dummy's single-finger gate contact is below the Metal2 minimum area, so it is lengthened,
+    # and STB is one Metal3 piece, because its via beside the gate stub left a 0.15 um notch
+    rect m2 [expr {$xd - 0.1}] [expr {$y + 5.08}] [expr {$xd + 0.1}] [expr {$y + 5.85}]
+    via via2 [expr {$xd - 0.1}] [expr {$y + 5.125}] [expr {$xd + 0.1}] [expr {$y + 5.325}] 0 0 0 0.045
     rect m3 [expr {$xd - 0.55}] [expr {$y + 5.08}] [expr {$xd + 0.1}] [expr {$y + 5.8}]
     rect m3 [expr {$x - 2.6}] [expr {$y + 6.6}] [expr {$xr + 0.305}] [expr {$y + 6.9}]
 

@@ -5,9 +5,9 @@ XMTP TOPP ST VSGP VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u 
 XMTN TOPN ST VSGN VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * S_TP, the top plate's only hold until S_T closes 2.5 ns into the track
-* 6 um: a 1.3 V pin step in that time drove a 1 um S_TP's plate to -0.56 V at ff_hot, past the gate
-* rating of S_TP and of the dummy below; 10 um pulls the higher plate down so fast that its floating
-* bottom plates dip and S_B nears 1.5 V drain to source
+* 6 um keeps the plate above -0.26 V under a 1.3 V pin step at ff_hot, so S_TP and the dummy below
+* stay within the gate rating. Wider pulls the higher plate down so fast that its floating bottom
+* plates dip and S_B nears 1.5 V from drain to source.
 XMRP TOPP PRE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 XMRN TOPN PRE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 

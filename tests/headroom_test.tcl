@@ -345,14 +345,18 @@ test headroom_device_patterns {
     check_error {headroom::report [nested_arguments -devices xq*]} "no device of nested matches xq*"
 }
 
+# the nested table with the inverter pair's nodes beside it
+proc nested_pair_table {} {
+    return [write_case [join {
+        " time x1.g x1.g0 x1.g1 x1.gd x1.top0 x1.top1 x1.vss x1.star x1.xs0.mid x1.xs1.mid x1.in x1.out x1.top x1.vdd"
+        " 0 0 0 1.4 0 0 1.3 0 1.2 0 1.3 0 1.2 1.2 1.2"
+        " 1e-9 1.2 0 1.5 1.1 -0.35 0.2 0 -0.1 0 0.6 -0.5 1.2 1.2 1.2"
+    } \n]\n]
+}
+
 test headroom_groups_add_up {
     set pair [list -netlist [file join $cases headroom_pair.spice] -subckt pair -instances x1]
-    set table [write_case ""]
-    set channel [open $table w]
-    puts $channel " time x1.g x1.g0 x1.g1 x1.gd x1.top0 x1.top1 x1.vss x1.star x1.xs0.mid x1.xs1.mid x1.in x1.out x1.top x1.vdd"
-    puts $channel " 0 0 0 1.4 0 0 1.3 0 1.2 0 1.3 0 1.2 1.2 1.2"
-    puts $channel " 1e-9 1.2 0 1.5 1.1 -0.35 0.2 0 -0.1 0 0.6 -0.5 1.2 1.2 1.2"
-    close $channel
+    set table [nested_pair_table]
     foreach order [list [concat [nested_arguments] $pair] [concat $pair [nested_arguments]]] {
         set lines [headroom::report [concat $order -table $table]]
         check_equal [lindex $lines end-4] "gate_source_v = 1.7"
@@ -362,12 +366,7 @@ test headroom_groups_add_up {
 
 # the same table, each group under its own label: slice 1's switch and the inverter's PMOS
 test headroom_labels_apart {
-    set table [write_case ""]
-    set channel [open $table w]
-    puts $channel " time x1.g x1.g0 x1.g1 x1.gd x1.top0 x1.top1 x1.vss x1.star x1.xs0.mid x1.xs1.mid x1.in x1.out x1.top x1.vdd"
-    puts $channel " 0 0 0 1.4 0 0 1.3 0 1.2 0 1.3 0 1.2 1.2 1.2"
-    puts $channel " 1e-9 1.2 0 1.5 1.1 -0.35 0.2 0 -0.1 0 0.6 -0.5 1.2 1.2 1.2"
-    close $channel
+    set table [nested_pair_table]
     set lines [headroom::report [concat [nested_arguments -label slices] \
         -netlist [file join $cases headroom_pair.spice] -subckt pair -instances x1 -label pair \
         -table $table]]
