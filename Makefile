@@ -188,7 +188,7 @@ convert: all
 CROSSINGS := ss_cold_high,ss_hot,ff_hot_low,ff_cold,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold
 
 crossed: all
-	signoff sim tests/cases/crossed.toml settle rampdrv offset cmpstress skew --corner $(CROSSINGS) \
+	signoff sim tests/cases/crossed.toml settle rampdrv offset cmpstress skew rating --corner $(CROSSINGS) \
 		--samples 2 -j $$(nproc) --out build/crossed
 
 # the star's share of the sampled charge at the three corners, against the plan's budget

@@ -303,10 +303,8 @@ The reset and the enables act as follows.
 Characteristics
 ---------------
 
-Every figure below comes from one CI run of commit 703f26c in a clean clone, at each corner with
-the row's mismatch samples. Its transistor figures are those of the CI run of commit 0364618, to the
-last digit printed, because the circuits are the same, and a second clean-clone CI run, of commit
-cefc754, read every figure the same.
+Every figure below comes from the CI run of commit ecfba9b in a clean clone, at each corner with
+the row's mismatch samples.
 The whole-converter benches simulate the capacitor arrays and the sampler extracted from their
 drawn layouts and every other block on its schematic with estimated wire loads ("extracted core"
 below). A figure marked "schematic" comes from a bench of one block's schematic, "layout" from a
@@ -334,7 +332,7 @@ repeated here.
      - 0.558 LSB
      - 0.539 LSB
      - extracted core
-     - ramp, CI of 703f26c
+     - ramp, CI of ecfba9b
    * - Largest error of each channel against its own line, same ramp, EN = 01111 and 11011
        (ramp_linearity)
      - at most 1 LSB
@@ -342,14 +340,14 @@ repeated here.
      - 0.500 LSB
      - 0.481 LSB
      - extracted core
-     - ramp, CI of 703f26c
+     - ramp, CI of ecfba9b
    * - Max-to-min spread of the five sampling instants, worst of 8 samples (skew_spread)
      - under 5 ps
-     - 2.30 ps
-     - 3.22 ps
-     - 1.58 ps
+     - 3.42 ps
+     - 3.14 ps
+     - 1.85 ps
      - extracted core
-     - skew, CI of 703f26c
+     - skew, CI of ecfba9b
    * - Comparator offset sigma, untrimmed, worse of the first and last decision's common mode,
        30 samples (offset_sigma)
      - under 8 mV
@@ -357,7 +355,7 @@ repeated here.
      - 3.39 mV
      - 4.98 mV
      - schematic
-     - offset, CI of 703f26c
+     - offset, CI of ecfba9b
    * - Comparator input-referred noise, an estimate from .noise on the preamplifier
        (model.sigma_n_estimate_mv)
      - none
@@ -365,75 +363,75 @@ repeated here.
      - 0.37 mV
      - 0.50 mV
      - schematic
-     - model, CI of 703f26c
+     - model, CI of ecfba9b
    * - Settling error of a full-scale step from 50 ohm at the end of the 10 ns track window
        (settling)
      - at most 0.25 LSB
-     - 3.9e-4 LSB
-     - 1.5e-4 LSB
-     - 8.9e-6 LSB
+     - 3.6e-4 LSB
+     - 1.7e-4 LSB
+     - 9.0e-6 LSB
      - extracted core
-     - settle, CI of 703f26c
+     - settle, CI of ecfba9b
    * - Sampling pedestal, worst of the settle bench and 8 skew samples (settle_pedestal,
        skew_pedestal)
      - at most 50 mV
-     - 8.8 mV
-     - 8.2 mV
-     - 13.4 mV
+     - 7.9 mV
+     - 8.5 mV
+     - 12.8 mV
      - extracted core
-     - settle and skew, CI of 703f26c
+     - settle and skew, CI of ecfba9b
    * - Power at 100 MS/s, 1.2 V and 27 C, EN = 01111, with logic, drivers and reference current
        (power)
      - under 1.0 mW
-     - 0.903 mW
+     - 0.906 mW
      -
      -
      - extracted core, routed logic with its clock tree as sg13g2_stdcell transistors
-     - power, CI of 703f26c
+     - power, CI of ecfba9b
    * - SNDR, -0.5 dBFS at 61/128 of fs (47.66 MHz), worst of 4 samples (model_sndr)
      - at least 27 dB
-     - 30.25 dB
-     - 29.91 dB
-     - 29.14 dB
+     - 28.81 dB
+     - 29.57 dB
+     - 28.04 dB
      - model
-     - model, CI of 703f26c
+     - model, CI of ecfba9b
    * - The same SNDR against the stretch goal (model_sndr_stretch), which gates nothing
      - at least 29 dB
-     - 30.25 dB
-     - 29.91 dB
-     - 29.14 dB
+     - 28.81 dB, not met
+     - 29.57 dB
+     - 28.04 dB, not met
      - model
-     - model, CI of 703f26c
+     - model, CI of ecfba9b
    * - Model SNDR against a 128-sample transistor run on the same input and mismatch sample,
        worst of 2 samples (agreement)
      - at most 1.5 dB
-     - 0.24 dB
-     - 0.20 dB
-     - 0.24 dB
+     - 0.34 dB
+     - 0.31 dB
+     - 0.26 dB
      - model and extracted core
-     - agree, CI of 703f26c
+     - agree, CI of ecfba9b
    * - Lowest top plate between release and CONV, full-scale step (settle_top_floor)
      - at least -0.02 V
      - -0.017 V
      - -0.016 V
-     - -0.019 V
+     - -0.018 V
      - extracted core
-     - settle, CI of 703f26c
+     - settle, CI of ecfba9b
    * - Lowest top plate of any channel between its release and the read, worst of 8 samples
        (skew_top_floor)
      - at least -0.02 V
-     - -0.021 V, not met
-     - -0.024 V, not met
-     - -0.020 V
+     - -0.022 V, not met
+     - -0.022 V, not met
+     - -0.019 V
      - extracted core
-     - skew, CI of 703f26c
+     - skew, CI of ecfba9b
    * - Lowest voltage of the shared star node, worst of 8 samples (star_floor)
      - at least -0.05 V
-     - -0.048 V
-     - -0.035 V
-     - -0.052 V, not met
+     - -0.036 V
+     - -0.033 V
+     - -0.039 V
      - extracted core
-     - skew, CI of 703f26c
+     - skew, CI of ecfba9b
    * - VDD less the largest voltage across any terminal pair of the ramp driver, inputs from VSS
        to VDD (rampdrv_headroom)
      - at least 0 V
@@ -441,14 +439,14 @@ repeated here.
      - -0.162 V, not met
      - -0.097 V, not met
      - schematic
-     - rampdrv, CI of 703f26c
+     - rampdrv, CI of ecfba9b
    * - Ramp driver release, REL to the S_B gate at the input voltage (rampdrv_release)
      - at most 0.3 ns
      - 0.186 ns
      - 0.258 ns
      - 0.161 ns
      - schematic
-     - rampdrv, CI of 703f26c
+     - rampdrv, CI of ecfba9b
    * - VDD less the largest voltage across any terminal pair of the comparator, over-range input
        (comparator_overrange_headroom)
      - at least 0 V
@@ -456,7 +454,7 @@ repeated here.
      -
      - -0.063 V, not met
      - schematic
-     - cmpstress, CI of 703f26c
+     - cmpstress, CI of ecfba9b
    * - Largest gate to source, gate to drain or gate to bulk while off of any sampler device,
        in range and over range (sampler_gate_rating, sampler_gate_rating_overrange)
      - at most 1.65 V
@@ -464,14 +462,14 @@ repeated here.
      - 1.171 V, 1.236 V
      - 1.419 V, 1.575 V
      - extracted core
-     - rating, CI of @CI@
+     - rating, CI of ecfba9b
    * - Largest drain to source of any sampler device, both inputs (sampler_drain_source_rating)
      - at most 1.5 V
      - 0.808 V
      - 0.790 V
      - 0.792 V
      - extracted core
-     - rating, CI of @CI@
+     - rating, CI of ecfba9b
    * - Largest gate to source, gate to drain or gate to bulk while off of any S_B switch, in range
        and over range (input_switch_gate_rating, input_switch_gate_rating_overrange)
      - at most 1.65 V
@@ -479,28 +477,28 @@ repeated here.
      - 1.199 V, 1.471 V
      - 1.249 V, 1.675 V, not met
      - extracted core
-     - rating, CI of @CI@
+     - rating, CI of ecfba9b
    * - Largest drain to source of any S_B switch, both inputs (input_switch_drain_source_rating)
      - at most 1.5 V
      - 1.388 V
      - 1.269 V
      - 1.454 V
      - extracted core
-     - rating, CI of @CI@
+     - rating, CI of ecfba9b
    * - Bit-weight error of the drawn array, worst of 8 samples (carray_weight_error)
      - at most 0.1 LSB
      - 0.041 LSB
      - 0.040 LSB
      - 0.043 LSB
      - layout
-     - carray, CI of 703f26c
+     - carray, CI of ecfba9b
    * - Spread of the drawn sampler's five slices, worst of 8 samples (sampler_spread)
      - at most 2.5 ps
-     - 1.09 ps
+     - 1.13 ps
      - 1.43 ps
-     - 1.08 ps
+     - 1.04 ps
      - layout
-     - sampler, CI of 703f26c
+     - sampler, CI of ecfba9b
    * - Failed checks of the logic's self-checking bench, unknown outputs after reset in Icarus
        (logic_bench, logic_reset)
      - 0 and 0
@@ -508,7 +506,7 @@ repeated here.
      -
      -
      - RTL
-     - logic, CI of 703f26c
+     - logic, CI of ecfba9b
    * - Worst setup slack of the routed logic at the library's slow and fast corners, 5% derate
        (logic_setup_slack)
      - at least 0 ns
@@ -516,21 +514,21 @@ repeated here.
      -
      -
      - routed netlist
-     - flow, CI of 703f26c
+     - flow, CI of ecfba9b
    * - Worst hold slack, the same corners and derate (logic_hold_slack)
      - at least 0 ns
      - 0.103 ns (fast corner)
      -
      -
      - routed netlist
-     - flow, CI of 703f26c
+     - flow, CI of ecfba9b
    * - Routing and antenna violations of the routed logic (logic_route_violations)
      - 0
      - 0
      -
      -
      - routed netlist
-     - flow, CI of 703f26c
+     - flow, CI of ecfba9b
 
 The rating rows hold every device of ``nesta_sampler`` and the twelve S_B switches of each channel
 in the whole converter to the sg13_lv rating: 1.65 V from gate to source, drain or bulk, and 1.5 V
@@ -545,6 +543,10 @@ each channel's own line. The ramp steps 31/32 LSB a conversion in each channel, 
 place inside an LSB sweeps a whole LSB over its 32 words. Each channel is held to its line of least
 largest error.
 
+The lowest model SNDR, 28.04 dB at ff_hot and 28.81 dB at tt, comes from mismatch sample 3, in
+which channel 1's comparator decides its first bit 12.9 and 9.3 mV below zero. With every
+threshold set to zero the same parameters read 30.66 and 30.81 dB.
+
 The sine record outside CI (the whole converter at ff_hot on the same input as the SNDR rows, two
 mismatch samples, array and sampler extracted, commit 4f5047a) reads 29.15 dB and 28.91 dB, where
 an ideal quantizer reads 31.0 dB.
@@ -553,25 +555,25 @@ an ideal quantizer reads 31.0 dB.
 
    Codes of the 128-conversion ramp against the input at each channel's sampling instant (top),
    and each code less the ideal transfer (bottom). Ramp bench at tt with EN = 01111, extracted
-   core, clean-clone CI run of commit 703f26c.
+   core, clean-clone CI run of commit ecfba9b.
 
 .. figure:: nesta_skew.png
 
    Sampling instant of each channel less the mean of its sample, one line a mismatch sample,
    with the worst skew_spread of each corner. Skew bench, 8 samples at each corner, extracted core,
-   clean-clone CI run of commit 703f26c.
+   clean-clone CI run of commit ecfba9b.
 
 .. figure:: nesta_offset.png
 
    Comparator offset at the first and the last decision's common mode of each mismatch sample,
    with the offset_sigma of each corner. Offset bench, 30 samples at each corner, schematic,
-   clean-clone CI run of commit 703f26c.
+   clean-clone CI run of commit ecfba9b.
 
 .. figure:: nesta_power_tt.png
 
    Power of the analog core, the logic, the clock and input drivers and the VREFP source at
    100 MS/s, tt, EN = 01111. Power bench, extracted core with the routed logic and its clock tree
-   as sg13g2_stdcell transistors, clean-clone CI run of commit 703f26c.
+   as sg13g2_stdcell transistors, clean-clone CI run of commit ecfba9b.
 
 What is not met
 ---------------
@@ -585,11 +587,11 @@ below, and the fourth has none yet.
 
    * - Row
      - Limit
-     - Worst figure, CI of 703f26c
+     - Worst figure, CI of ecfba9b
      - Cause
    * - skew_top_floor
      - -0.02 V
-     - -0.024 V at ss_cold, -0.021 V at tt
+     - -0.0225 V at ss_cold, -0.0222 V at tt
      - The sampled top plate follows the star down while its S_T turns off, and again as REL
        lifts the bottom plates ('Top plates below -0.02 V with the drawn sampler').
    * - rampdrv_headroom
@@ -615,20 +617,24 @@ sampling edge at ff_hot gives 1.800 V from gate to channel on that channel's S_T
 the rating bench outside CI). The rating bench keeps its swaps clear of that window.
 
 Budgets of the architecture plan are missed, though no row rests on them alone. In the clean-clone
-CI run of commit cefc754 on this machine the model bench took 7.4 to 10.1 minutes a sample against
-6, the agreement bench 22.0 to 25.4 minutes against 21, the power deck with the routed logic 21.1
-minutes against 10 and the whole run 89 minutes against 60. The logic with its clock tree takes 0.517 mW
-against the plan's 400 uW, within the 1.0 mW of the power row. The comparator offset budget of 4 mV is met at tt and ss_cold and missed
-at ff_hot (4.98 mV). The top-plate parasitic leaves k at 0.762, 0.785 and 0.723 at tt, ss_cold and
-ff_hot against 0.87. The star node's share of the sampled charge is 0.34, 0.33 and 0.36 against
-0.17, and channels 0 and 4 sample up to 0.48, 1.49 and 0.27 ps ahead of the others without
-mismatch.
+CI run of commit ecfba9b on this machine the model bench took 5.7 to 8.3 minutes a sample against
+6, the power deck with the routed logic 16.1 minutes against 10, the ramp deck 17.0 to 17.8 minutes
+against 15 and the whole run 72 minutes against 60. The logic with its clock tree takes 0.519 mW
+against the plan's 400 uW, within the 1.0 mW of the power row. The comparator offset budget of 4 mV
+is met at tt and ss_cold and missed at ff_hot (4.98 mV). The top-plate parasitic leaves k at
+0.747, 0.770 and 0.707 at tt, ss_cold and ff_hot against 0.87. The star node's share of the
+sampled charge is 0.34, 0.32 and 0.35 against 0.17 (``make star`` on commit ecfba9b).
+Without mismatch at tt the skew bench reads channel 4 1.6 ps and channel 0 0.34 ps ahead of
+channels 1 to 3, channel 4's lead from the bench's own PRE sequence ('Top plates below ground as
+an over-range input changes sign').
 
 Eight crossings of process, supply, temperature and passives outside the locked corners are run by
-``make crossed`` (commit 9e4175a). At 1.32 V and -40 C the step bench's top plates fall to
--28.1 mV (ff) and -26.7 mV (ss) against -20 mV. The four open rows above miss there as well, and
-every other row of the settle, ramp driver, comparator stress, skew and offset benches holds. One
-of the two comparator stress samples at ss, 1.32 V and -40 C stopped with 'timestep too small'.
+``make crossed`` (commit ecfba9b). At 1.32 V and -40 C the step bench's top plates fall to
+-27.2 mV (ff) and -25.6 mV (ss) against -20 mV, and S_B reads 1.557 V (ss) and 1.503 V (ff) from
+drain to source with the over-range input, against 1.5 V. The open rows above miss there as well,
+and every other row of the settle, ramp driver, comparator stress, skew, offset and rating benches
+holds. One of the two comparator stress samples at ss, 1.32 V and -40 C stopped with 'timestep too
+small'.
 
 The benches simulate the star dummies with the junction that Magic's extraction gives them
 (15.4 um2 where 2.65 um2 is drawn). With the drawn areas put back, one skew sample at tt read
@@ -678,8 +684,8 @@ beside its log. No parameter is read from a transistor run's output words.
      - Threshold searches in the conversion state, in which the channel samples a known input
        through its normal sequence and decides at that decision's own common mode. The ramp
        conversions (codes 16 and 15) bracket each threshold, three more conversions halve the
-       bracket, and the threshold is the middle of the last bracket, 2.4 to 5.6 mV wide at the
-       first decision and 0.05 to 4.8 mV at the last (model bench, CI of 703f26c).
+       bracket, and the threshold is the middle of the last bracket, 2.3 to 5.5 mV wide at the
+       first decision and 0.37 to 4.9 mV at the last (model bench, CI of ecfba9b).
    * - sigma_n
      - Output noise of the preamplifier from .noise, integrated to 2 GHz (a latch integrating for
        about 0.25 ns) and referred to the input. It is an estimate, because ngspice has no
@@ -691,11 +697,12 @@ same order and one mismatch sample. Both print the bias node of ``nesta_bias``, 
 move, and the bench stops if the two differ. It prints the difference of the two SNDR figures, and
 it counts, on the same 128 sampling instants, the words where the model and the transistors differ
 and the words where each differs from an ideal quantizer, because two error patterns can give one
-SNDR. The model and the transistors differ on 7 to 11 words of 128, fewer than either differs from
-the ideal quantizer (17 to 32). With the bit weights of the ramps' two paths alone, as first built,
-they differed on 10 to 24 words and the model read up to 1.89 dB under the transistors at ss_cold
-(*Design failures*, 'Model words apart from the transistor words' and 'Bit weights read along two
-paths only'). The figures below come from the clean-clone CI run of commit 703f26c.
+SNDR. The model and the transistors differ on 6 to 10 words of 128, while the transistors differ
+from the ideal quantizer on 11 to 26 and the model on 7 to 26. With the bit weights of the ramps'
+two paths alone, as first built, they differed on 10 to 24 words and the model read up to 1.89 dB
+under the transistors at ss_cold (*Design failures*, 'Model words apart from the transistor words'
+and 'Bit weights read along two paths only'). The figures below come from the clean-clone CI run
+of commit ecfba9b.
 
 .. list-table::
    :header-rows: 1
@@ -705,35 +712,35 @@ paths only'). The figures below come from the clean-clone CI run of commit 703f2
      - ss_cold
      - ff_hot
    * - transistor SNDR (transistor_sndr_db)
-     - 30.10, 30.02 dB
-     - 29.72, 29.97 dB
-     - 29.15, 28.91 dB
+     - 30.48, 30.51 dB
+     - 30.51, 30.08 dB
+     - 29.66, 30.56 dB
    * - model SNDR (sndr_db)
-     - 30.25, 30.26 dB
-     - 29.91, 29.97 dB
-     - 29.39, 29.14 dB
+     - 30.81, 30.49 dB
+     - 30.82, 30.09 dB
+     - 29.40, 30.50 dB
    * - difference (sndr_delta_db)
-     - 0.15, 0.24 dB
-     - 0.20, 0.01 dB
-     - 0.24, 0.23 dB
+     - 0.34, 0.02 dB
+     - 0.31, 0.02 dB
+     - 0.26, 0.06 dB
    * - words where model and transistors differ (words_differ)
-     - 9, 7
-     - 8, 7
-     - 11, 9
+     - 10, 10
+     - 9, 6
+     - 10, 10
    * - transistor words off the ideal quantizer (transistor_errors)
-     - 18, 22
-     - 22, 17
-     - 27, 32
+     - 16, 11
+     - 12, 15
+     - 26, 15
    * - model words off the ideal quantizer (model_errors)
-     - 17, 17
-     - 20, 18
-     - 24, 29
+     - 12, 13
+     - 7, 15
+     - 26, 11
 
 .. figure:: nesta_spectrum_tt_sample_1.png
 
    Spectrum of the 128 transistor words and of the model's words on the parameters extracted for
    the same mismatch sample, with the SNDR of each. Agreement bench at tt, sample 1, clean-clone
-   CI run of commit 703f26c.
+   CI run of commit ecfba9b.
 
 Linearity
 ---------
@@ -744,7 +751,7 @@ channel. ``make linearity`` runs the model on the extracted parameters with a ra
 near 0.01 LSB). DNL is the width of codes 1 to 30 from their share of the hits, with the end codes
 left out. INL is taken end-point at the lower threshold of each code, so it is zero at code 1. Each
 channel and the interleaved converter are given, with any missing code. The table comes from
-``make linearity FROM=build/signoff/nesta`` after the clean-clone CI run of commit 703f26c: the
+``make linearity FROM=build/signoff/nesta`` after the clean-clone CI run of commit ecfba9b: the
 model run on the parameters of samples 1 and 2 of that run's model bench at each corner. No code is
 missing in any run. The largest DNL sits at codes 15 and 16, the middle step, where the first
 decision's threshold and the 8-unit weight meet. With the bit weights of the ramps' two paths alone
@@ -760,31 +767,31 @@ parameters were there.
      - ss_cold
      - ff_hot
    * - channel 0
-     - DNL 0.11, INL 0.11
-     - DNL 0.11, INL 0.12
-     - DNL 0.20, INL 0.12
+     - DNL 0.27, INL 0.19
+     - DNL 0.15, INL 0.14
+     - DNL 0.17, INL 0.11
    * - channel 1
-     - DNL 0.14, INL 0.13
-     - DNL 0.11, INL 0.12
-     - DNL 0.18, INL 0.14
-   * - channel 2
-     - DNL 0.12, INL 0.12
-     - DNL 0.16, INL 0.10
-     - DNL 0.18, INL 0.15
-   * - channel 3
-     - DNL 0.15, INL 0.13
-     - DNL 0.15, INL 0.09
+     - DNL 0.10, INL 0.09
+     - DNL 0.11, INL 0.13
      - DNL 0.20, INL 0.13
+   * - channel 2
+     - DNL 0.13, INL 0.09
+     - DNL 0.11, INL 0.09
+     - DNL 0.16, INL 0.09
+   * - channel 3
+     - DNL 0.12, INL 0.09
+     - DNL 0.14, INL 0.10
+     - DNL 0.14, INL 0.10
    * - interleaved, EN = 01111
-     - DNL 0.12, INL 0.10
-     - DNL 0.07, INL 0.05
-     - DNL 0.16, INL 0.12
+     - DNL 0.13, INL 0.09
+     - DNL 0.06, INL 0.08
+     - DNL 0.14, INL 0.08
 
 .. figure:: nesta_linearity_tt.png
 
    DNL and INL of each channel and of the interleaved converter, EN = 01111, on the parameters of
    the model bench at tt, sample 1 (``make linearity FROM=build/signoff/nesta`` after the
-   clean-clone CI run of commit 703f26c).
+   clean-clone CI run of commit ecfba9b).
 
 Layout
 ------

@@ -264,9 +264,9 @@ eased.
        ``comparator_overrange_headroom``, ``rampdrv_headroom``) had no record that lets them stand
        at a release.
      - medium
-     - Each row has an ``out_of_reach`` list in ``signoff/nesta.toml``, one record an attempt with
-       the figure it gave. The bounds are unchanged, and the rows stay in ``signoff/pending`` with
-       their best figures.
+     - Each row still unmet has an ``out_of_reach`` list in ``signoff/nesta.toml``, one record an
+       attempt with the figure it gave. The bounds are unchanged, and those rows stay in
+       ``signoff/pending`` with their best figures.
      - ``signoff validate signoff/nesta.toml``; the open list that CI prints
    * - 30
      - Agreement on one SNDR figure can hide a model that gets other words wrong than the

@@ -472,15 +472,17 @@ the start of tracking that its bottom plates, which float from the reference rel
 turns on, dip to -0.2 V, and S_B nears 1.5 V from drain to source. On the drawn and extracted
 sampler the rating bench now reads 1.298 and 1.435 V at tt, 1.171 and 1.236 V at ss_cold and
 1.419 and 1.575 V at ff_hot (in range and over range), and S_B 1.454 V from drain to source at
-ff_hot (1.431 V before). Each top plate carries 0.9 fF more wiring and the larger S_TP junction.
+ff_hot (1.431 V before). Each top plate carries 0.9 fF more wiring and the larger S_TP junction,
+and the settle bench's top-plate gain k fell from 0.762, 0.785 and 0.723 to 0.747, 0.770 and
+0.707 at tt, ss_cold and ff_hot.
 
 The wider S_TP moved the skew bench (``signoff sim signoff/nesta.toml skew``, 8 samples at each
 corner, before and after). The lowest star voltage came from the CK edge 5 ns before a sampling
 edge, where the tracking channel's S_T and S_TP were both closed and the clock edge pulled its
 plates to -0.125 V and the star to -0.047 V (tt without mismatch). The 6 um S_TP holds them at
 -0.070 and -0.024 V there, and the lowest star is now the one after a release: -0.036, -0.033 and
--0.040 V at tt, ss_cold and ff_hot over 8 samples (-0.048, -0.035 and -0.052 V before), so
-``star_floor`` is met. The top plates read -0.022, -0.023 and -0.019 V (-0.021, -0.024 and
+-0.039 V at tt, ss_cold and ff_hot over 8 samples (-0.048, -0.035 and -0.052 V before), so
+``star_floor`` is met. The top plates read -0.0222, -0.0225 and -0.0192 V (-0.021, -0.024 and
 -0.020 V before), and ``skew_top_floor`` stays open. The spread rose from 2.30 to 3.42 ps at tt and
 from 1.58 to 1.85 ps at ff_hot, and fell from 3.22 to 3.14 ps at ss_cold. Without mismatch at tt
 channel 4 sampled 1.6 ps ahead of channels 1 to 3 (0.49 ps before). In that bench only channel 4's
@@ -491,6 +493,15 @@ those plates to channel 4's sample was not traced; the 2.3 fF of wiring between 
 the star is one. In the converter every sampling edge has the next channel's PRE rising, from
 plates left near the last decision's common mode.
 
+The extracted sampler now has 62 devices instead of 52, two fingers for each S_TP, and it comes
+before the channels in the netlist, so every mismatch sample of the whole-converter benches is a
+new draw for the channels. The model bench at ff_hot read 29.39, 29.14 and 30.13 dB for samples 1
+to 3 before and 29.40, 30.50 and 28.04 dB after, and no comparator threshold of a sample is the
+same before and after. Sample 3 at ff_hot and at tt (28.04 and 28.81 dB) has channel 1's first-decision threshold
+at -12.9 and -9.3 mV, and with every threshold set to zero the same parameters read 30.66 and
+30.81 dB. The stretch row (29 dB) is missed there; the comparator and its offset bench are
+unchanged (offset_sigma 3.76, 3.39 and 4.98 mV).
+
 Two cases stay over the rating. The S_B gates pass 0.4 V above a 1.28 V pin as they turn on, and
 the rating script counts a device as off until then, so S_B reads 1.675 V from gate to bulk at
 ff_hot over range, as it did before (1.677 V). No attempt has been made on it; the row
@@ -498,7 +509,9 @@ ff_hot over range, as it did before (1.677 V). No attempt has been made on it; t
 moves the released plate with the pin until S_B opens: with one swap 0.2 ns after channel 0's edge
 at ff_hot, the S_T dummy of that channel reads 1.800 V (1.835 V with the 1 um S_TP). The bench
 keeps its swaps clear of that window, and the case is listed in ``signoff/pending`` (key
-``sampling_edge_step``).
+``sampling_edge_step``). Outside the locked corners, S_B reads 1.557 V from drain to source over
+range at ss, 1.32 V and -40 C, where the 1 um S_TP gave about 1.54 V, and 1.503 V at ff, 1.32 V and
+-40 C (``make crossed``); they are listed with the crossings.
 
 The rating script first read the S_B figure only at the simulator's points, which fell on the
 gate ramp differently with reltol 1e-3 and 1e-4 (1.589 and 1.655 V for the same circuit). It now

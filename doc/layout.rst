@@ -102,14 +102,17 @@ and on its top-plate strip's upper half only, where each net's Via2 lands (the g
 
 The row ``sampler_spread`` holds the spread of the five slices' sampling instants, with equal
 160 fF loads and each S_T opened by ``nesta_sampctl`` as in the converter, to 2.5 ps (the skew
-budget's layout asymmetry and track-bandwidth mismatch). It reads at most 1.09, 1.43 and 1.08 ps
-over 8 samples at tt, ss_cold and ff_hot in the CI run of commit 0364618.
+budget's layout asymmetry and track-bandwidth mismatch). It reads at most 1.13, 1.43 and 1.04 ps
+over 8 samples at tt, ss_cold and ff_hot in the CI run of commit ecfba9b.
 
 In the whole converter without mismatch (``signoff sim signoff/nesta.toml skew --samples 0``),
 channels 1 to 3 sample within 0.04 ps of each other, and the outer slices' channels 0 and 4 ahead
 of them: 0.36 and 0.48 ps at tt, 1.04 and 1.49 ps at ss_cold and 0.27 ps and none at ff_hot, after
 the revision above and the skew bench's step timing of 'Channels 0 and 4 ahead through the star'
-(commit 4f5047a). With the 5.0 fF coupling and the earlier bench, channel 0 was 2.0 ps ahead at tt
+(commit 4f5047a). With the 6 um S_TP (commit ecfba9b) channel 0 reads 0.34 ps and channel 4
+1.61 ps ahead at tt. Channel 4's lead comes from the bench's own PRE sequence: with the next
+channel's PRE edge 2 ns after channel 4's first edge, channel 4 reads 0.12 ps behind channels 1
+to 3. With the 5.0 fF coupling and the earlier bench, channel 0 was 2.0 ps ahead at tt
 (commit d1c60f3). The skew budget gives the layout 1 ps, which ss_cold misses; the sampler bench
 alone, with equal loads, reads 0.13 ps there.
 
@@ -119,8 +122,8 @@ The star's share
 The plan bounds the star's share of the sampled charge, a = C(star) / (C(star) + C(top plate)), to
 0.17, because an instant moves by a times the delay from G to its S_T edge. ``make star`` reads
 both capacitances at slice 0's top plate by a 100 MHz ac source (``benches/star.sp``). On commit
-9859255 the star is 119 to 120 fF and the top plate 215 to 246 fF, so a is 0.34 at tt, 0.33 at
-ss_cold and 0.36 at ff_hot. About 77 fF of the star is the devices on it, five S_T sources of
+ecfba9b the star is 119 to 120 fF and the top plate 220 to 251 fF, so a is 0.34 at tt, 0.32 at
+ss_cold and 0.35 at ff_hot. About 77 fF of the star is the devices on it, five S_T sources of
 10 um, S_G and its dummy: 59 fF with the dummy's drawn junction (see Extraction below), which alone
 give a = 0.21. The budget needs a star of at most 44 fF at ff_hot, which five 10 um S_T on one star
 cannot give; three attempts are in 'Channels 0 and 4 ahead through

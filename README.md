@@ -35,23 +35,21 @@ for the first CK period of each word.
 Transistor figures, with the capacitor arrays and the sampler extracted from their drawn layouts and
 every other block on its schematic with estimated wire loads, and the figures of the real-number
 model on parameters taken from those transistors. Each figure comes from one run of `.ci/run` in a
-clean clone of commit 703f26c (the bench named in each row, at each corner, with the row's mismatch
-samples). Its transistor figures are those of the CI run of commit 0364618 to the last digit
-printed, as the circuits are the same. A second clean-clone run, of commit cefc754, read every
-figure of every configuration the same.
+clean clone of commit ecfba9b (the bench named in each row, at each corner, with the row's mismatch
+samples).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Every word against the ideal transfer (function) | 2 LSB | 0.554 LSB | 0.558 LSB | 0.539 LSB | ramp, spare 0 |
 | Each channel against its own line (ramp_linearity) | 1 LSB | 0.500 LSB | 0.500 LSB | 0.481 LSB | ramp, spare 0 and 1 |
-| Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 2.30 ps | 3.22 ps | 1.58 ps | skew |
+| Sampling-instant spread (skew_spread), worst of 8 samples | 5 ps | 3.42 ps | 3.14 ps | 1.85 ps | skew |
 | Comparator offset sigma (offset_sigma), worse end, 30 samples | 8 mV | 3.76 mV | 3.39 mV | 4.98 mV | offset |
-| Settling of a full-scale step (settling) | 0.25 LSB | 3.9e-4 LSB | 1.5e-4 LSB | 8.9e-6 LSB | settle |
-| Power at 100 MS/s, spare off (power), routed logic | 1.0 mW | 0.903 mW | | | power |
-| Lowest top plate, step bench | -0.02 V | -0.017 V | -0.016 V | -0.019 V | settle |
-| Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | -0.021 V | -0.024 V | -0.020 V | skew |
-| Lowest star voltage (star_floor), 8 samples | -0.05 V | -0.048 V | -0.035 V | -0.052 V | skew |
-| Sampling pedestal, worst of settle and skew | 50 mV | 8.8 mV | 8.2 mV | 13.4 mV | settle, skew |
+| Settling of a full-scale step (settling) | 0.25 LSB | 3.6e-4 LSB | 1.7e-4 LSB | 9.0e-6 LSB | settle |
+| Power at 100 MS/s, spare off (power), routed logic | 1.0 mW | 0.906 mW | | | power |
+| Lowest top plate, step bench | -0.02 V | -0.017 V | -0.016 V | -0.018 V | settle |
+| Lowest top plate, skew bench (skew_top_floor), 8 samples | -0.02 V | -0.022 V | -0.022 V | -0.019 V | skew |
+| Lowest star voltage (star_floor), 8 samples | -0.05 V | -0.036 V | -0.033 V | -0.039 V | skew |
+| Sampling pedestal, worst of settle and skew | 50 mV | 7.9 mV | 8.5 mV | 12.8 mV | settle, skew |
 | Ramp driver headroom, over-range input | 0 V | -0.113 V | -0.162 V | -0.097 V | rampdrv |
 | Ramp driver release | 0.3 ns | 0.186 ns | 0.258 ns | 0.161 ns | rampdrv |
 | Comparator headroom, over-range input | 0 V | | | -0.063 V | cmpstress |
@@ -61,18 +59,22 @@ figure of every configuration the same.
 | S_B drain to source, both inputs | 1.5 V | 1.388 V | 1.269 V | 1.454 V | rating |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | 0.041 LSB | 0.040 LSB | 0.043 LSB | carray |
-| Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.09 ps | 1.43 ps | 1.08 ps | sampler |
-| Model SNDR (model_sndr), worst of 4 samples | 27 dB | 30.25 dB | 29.91 dB | 29.14 dB | model |
-| Model SNDR stretch (model_sndr_stretch), printed only | 29 dB | 30.25 dB | 29.91 dB | 29.14 dB | model |
+| Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.13 ps | 1.43 ps | 1.04 ps | sampler |
+| Model SNDR (model_sndr), worst of 4 samples | 27 dB | 28.81 dB | 29.57 dB | 28.04 dB | model |
+| Model SNDR stretch (model_sndr_stretch), printed only | 29 dB | 28.81 dB | 29.57 dB | 28.04 dB | model |
 | Comparator noise, an estimate from .noise, worst of 4 samples | | 0.41 mV | 0.37 mV | 0.50 mV | model |
-| Model against transistors (agreement), worst of 2 samples | 1.5 dB | 0.24 dB | 0.20 dB | 0.24 dB | agree |
-| Words where model and transistors differ, of 128, samples 1 and 2 (printed only) | | 9, 7 | 8, 7 | 11, 9 | agree |
+| Model against transistors (agreement), worst of 2 samples | 1.5 dB | 0.34 dB | 0.31 dB | 0.26 dB | agree |
+| Words where model and transistors differ, of 128, samples 1 and 2 (printed only) | | 10, 10 | 9, 6 | 10, 10 | agree |
 | Logic setup and hold slack at slow and fast, violations | 0 ns, 0 ns, 0 | 0.033 ns, 0.103 ns, 0 | | | flow |
 
-The model and the transistors differ on 7 to 11 of the 128 words, while each is off an ideal
-quantizer on 17 to 32. The model's bit weights are the mean of each top-plate step over six
-conversions a channel; read from the ramps' two conversions alone, as first built, they left 10 to 24
-words apart and the model 1.89 dB under the transistors at ss_cold ('Bit weights read along two
+The lowest model SNDR (28.04 dB at ff_hot, 28.81 dB at tt) is mismatch sample 3, whose channel 1
+comparator decides its first bit 12.9 and 9.3 mV below zero; with every threshold at zero the
+same parameters read 30.66 and 30.81 dB, so the stretch row is missed in that sample.
+
+The model and the transistors differ on 6 to 10 of the 128 words, while the transistors are off an
+ideal quantizer on 11 to 26 and the model on 7 to 26. The model's bit weights are the mean of each
+top-plate step over six conversions a channel; read from the ramps' two conversions alone, as first
+built, they left 10 to 24 words apart and the model 1.89 dB under the transistors at ss_cold ('Bit weights read along two
 paths only' in `doc/failures.rst`).
 
 The rating rows hold every device of the sampler and the S_B switches to the sg13_lv rating in the
@@ -140,21 +142,25 @@ fails when any comparator threshold lies more than 10 mV from zero or the model 
 the locked corners leave out, with two mismatch samples each: ss at 1.32 V and -40 C, ss at 1.08 V
 and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, ss at 1.08 V and -40 C with best-case
 passives, ff at 1.32 V and 125 C with worst-case passives, and sf and fs at 1.08 V and -40 C. Its
-last run (commit 9e4175a) found one row that holds at the locked corners and misses there: the
-step bench's top-plate floor (settle_top_floor) reads -28.1 mV at ff and -26.7 mV at ss, both at
-1.32 V and -40 C, against -20 mV ('Top plates below -0.02 V at 1.32 V and -40 C' in
-`doc/failures.rst`). Of the rows open anyway, skew_top_floor reads -26.5 mV at ss, 1.32 V and
--40 C, star_floor -56.0 mV at ff, 1.32 V and 125 C with worst-case passives, and rampdrv_headroom
-and comparator_overrange_headroom -0.159 V at ss and -40 C with best-case passives. One of the two
-mismatch samples of the comparator stress bench at ss, 1.32 V and -40 C stopped with 'timestep too
-small'. Every other row held: skew_spread at most 3.52 ps, offset_sigma 5.49 mV (2 samples), the
-pedestal at most 13.2 mV. The crossings are listed in `signoff/pending` (key `crossed_corners`).
+last run (commit ecfba9b, with the rating bench) found two rows that hold at the locked corners and
+miss there. The step bench's top-plate floor (settle_top_floor) reads -27.2 mV at ff and -25.6 mV
+at ss, both at 1.32 V and -40 C, against -20 mV ('Top plates below -0.02 V at 1.32 V and -40 C'
+in `doc/failures.rst`). S_B reads 1.557 V from drain to source over range at ss, 1.32 V and
+-40 C, and 1.503 V at ff, 1.32 V and -40 C, against 1.5 V (input_switch_drain_source_rating). Of
+the rows open anyway, skew_top_floor reads -25.2 mV at ss, 1.32 V and -40 C, rampdrv_headroom and
+comparator_overrange_headroom -0.159 V at ss and -40 C with best-case passives, and
+input_switch_gate_rating_overrange 1.680 V at ss, 1.32 V and -40 C. One of the two mismatch
+samples of the comparator stress bench at ss, 1.32 V and -40 C stopped with 'timestep too small'.
+Every other row held: star_floor at most -43.1 mV, skew_spread at most 2.90 ps, offset_sigma
+5.49 mV (2 samples), the pedestal at most 12.7 mV in the step bench and 10.4 mV in the skew bench,
+the sampler's rating rows at most 1.594 V. The crossings are listed in `signoff/pending` (key
+`crossed_corners`).
 
 ### The star's share
 
 `make star` reads the floating star's share of the sampled charge, which the plan bounds to 0.17
-(`benches/star.sp`, `tests/cases/star.toml`). On commit 9859255 it reads 0.34 at tt, 0.33 at
-ss_cold and 0.36 at ff_hot; `doc/layout.rst` gives the arithmetic, and `signoff/pending` (key
+(`benches/star.sp`, `tests/cases/star.toml`). On commit ecfba9b it reads 0.34 at tt, 0.32 at
+ss_cold and 0.35 at ff_hot; `doc/layout.rst` gives the arithmetic, and `signoff/pending` (key
 `star_share`) the attempts.
 
 ## Sign-off
@@ -171,8 +177,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `signoff/nesta_sampler.toml` | analog | the drawn sampler: KLayout DRC, LVS, extraction and the spread of its five slices' instants |
 
 `.ci/run` runs the three configurations side by side and prints each one's log when all have ended.
-In the clean-clone run of commit 703f26c, the two drawn cells' configurations ended in `SIGNOFF PASS`
-within 8 minutes while the converter's configuration ran its ramp and skew benches.
+In the clean-clone run of commit ecfba9b, the two drawn cells' configurations ended in `SIGNOFF PASS`
+within 6 minutes while the converter's configuration ran its ramp and skew benches.
 
 ## Getting started
 
@@ -198,9 +204,8 @@ DNL and INL tables of the linearity record, and `ONLY=` one plot (ramp, spectrum
 power or linearity). A plot whose input is missing fails with its reason.
 
 Three records are make targets outside CI: `make sine` (the sine record above, two runs of 13
-minutes on this machine, 22 on the previous one), `make crossed` (the crossed corners, 14 minutes on
-six threads here, about 100 minutes of CPU on the previous machine) and `make star` (the star's
-share, under a minute). Their results go to `build/sine`, `build/crossed` and `build/star`.
+minutes on this machine, 22 on the previous one), `make crossed` (the crossed corners, 33 minutes on
+eight threads here with the rating bench) and `make star` (the star's share, under a minute). Their results go to `build/sine`, `build/crossed` and `build/star`.
 
 ## Layout of the repository
 
@@ -221,29 +226,29 @@ share, under a minute). Their results go to `build/sine`, `build/crossed` and `b
 
 Wall time of each ngspice run or command (one thread each, eight at a time on this machine's 8
 cores, beside the drawn cells' configurations in the first minutes), from its deck's or command's
-and its log's file times, in the clean-clone CI run of commit cefc754, against the plan's budgets.
-The CI runs of commits 97fb91f (stopped after its model runs) and 0364618 are given beside it: this
-machine ran the same decks 1.6 to 2.0 times as long as the machine of 0364618. Each bench's time
-limit in `signoff/nesta.toml` is at least twice its longest time.
+and its log's file times, in the clean-clone CI run of commit ecfba9b, against the plan's budgets.
+The CI runs of commits cefc754 and 0364618 are given beside it. The run of ecfba9b took 16 to 30%
+less time than that of cefc754 on the ramp, skew, offset and power decks, and the machine of
+0364618 ran them in about half the time. Each bench's time limit in `signoff/nesta.toml` is at
+least twice its longest time.
 
-| Run | CI of cefc754 | CI of 97fb91f | CI of 0364618 | Budget |
+| Run | CI of ecfba9b | CI of cefc754 | CI of 0364618 | Budget |
 |---|---|---|---|---|
-| ramp, whole converter, 1.36 us | 1,218 to 1,265 s, median 1,243 s | 1,198 to 1,301 s | 633 to 673 s | 15 min |
-| skew, one sample (one run of ten slots) | 227 to 470 s, median 254 s | 279 to 332 s | 133 to 193 s | 4.5 min |
-| offset, one sample, both ends | 30 to 47 s, median 40 s | 40 to 92 s | 18 to 33 s | 0.5 min |
-| settle, rampdrv, cmpstress, one corner | settle 101 to 122 s; rampdrv 15 to 22 s; cmpstress 43 s | 131 to 231 s, 13 s, 28 s | 77 s, 7 s, 12 s | |
-| model bench, one sample (extraction with fixed levels, noise and model) | 443 to 608 s, median 468 s | 435 to 583 s (no fixed levels) | | 6 min |
-| agreement bench, one sample (sine and extraction side by side) | 1,319 to 1,522 s, median 1,393 s | | | 21 min |
-| power, 160 ns with the routed logic as transistors | 1,264 s | | 550 s (synthesised logic) | 10 min |
-| planted faults, after every other check | 430 s | | | 15 min |
-| flow, `make flow` on two cores | 196 s | 258 s | | |
-| CI, every configuration | 5,327 s (89 min) | stopped after 66 min | 2,023 s (34 min) | 60 min, aiming at 30 |
+| ramp, whole converter, 1.36 us | 1,017 to 1,066 s, median 1,044 s | 1,218 to 1,265 s | 633 to 673 s | 15 min |
+| skew, one sample (one run of ten slots) | 186 to 388 s, median 197 s | 227 to 470 s | 133 to 193 s | 4.5 min |
+| offset, one sample, both ends | 24 to 38 s, median 28 s | 30 to 47 s | 18 to 33 s | 0.5 min |
+| settle, rampdrv, cmpstress, one corner | settle 71 to 80 s; rampdrv 11 to 13 s; cmpstress 24 s | 101 to 122 s, 15 to 22 s, 43 s | 77 s, 7 s, 12 s | |
+| rating, whole converter, 162 ns, one input | 149 to 204 s, median 196 s | | | |
+| model bench, one sample (extraction with fixed levels, noise and model) | 339 to 497 s, median 349 s | 443 to 608 s | | 6 min |
+| agreement bench, one sample (sine and extraction side by side) | 1,055 to 1,187 s, median 1,145 s | 1,319 to 1,522 s | | 21 min |
+| power, 160 ns with the routed logic as transistors | 965 s | 1,264 s | 550 s (synthesised logic) | 10 min |
+| planted faults, after every other check | 347 s | 430 s | | 15 min |
+| flow, `make flow` on two cores | 184 s | 196 s | | |
+| CI, every configuration | 4,294 s (72 min) | 5,327 s (89 min) | 2,023 s (34 min) | 60 min, aiming at 30 |
 
-The CI run after commit d29dfa6 took 5,480 s, and the clean-clone run of commit 703f26c 5,583 s with
-an agreement run of two samples and two model checks beside it in its first 50 minutes (model bench
-382 to 541 s a sample, agreement bench 1,194 to 1,355 s, faults 541 s with the fixed levels still in
-the comparator fault's model check). CI stays over its 60-minute budget on this machine
-and the budget is listed in `signoff/pending` (key `cpu_budget`) with the attempts made.
+The rating bench is new in the run of ecfba9b, six runs of about 3 minutes. CI stays over its
+60-minute budget on this machine, and the budget is listed in `signoff/pending` (key `cpu_budget`)
+with the attempts made.
 
 With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
 948 to 991 s at tt (1,292 s without KLU, with the same figures). That is over the
