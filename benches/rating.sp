@@ -1,22 +1,23 @@
-nesta rating: terminal voltages of the sampler and the S_B switches, whole converter, input swapped twice
+nesta rating: terminal voltages of the sampler and the S_B switches, whole converter, input swapped in track windows or after sampling edges
 .include $ROOT/spice/nesta_core.spice
 .include $ROOT/spice/nesta_channel.spice
 .include $ROOT/spice/nesta_logic_cosim.spice
 .include $ROOT/benches/lib/drivers.spice
 
-.param spare=0 overrange=0
+.param spare=0 overrange=0 edge=0
 
 * pin levels
-* In range, the pins sit 0.25 V either side of the lowest common mode. Over range, the high pin is
-* at VDD or 1.3 V and the low pin as low as the common mode allows (0.02 V at ss_cold).
-.param vhigh={overrange ? min(vdd, 1.3) : 0.8}
-.param vlow={overrange ? max(0, 1.1 - vhigh) : 0.3}
+* In range, the pins sit 0.25 V either side of the lowest common mode, or of 0.6 V for the swaps
+* after a sampling edge. Over range, the high pin is at VDD or 1.3 V and the low pin as low as the
+* common mode allows (0.02 V at ss_cold).
+.param vhigh={overrange ? min(vdd, 1.3) : (edge ? 0.85 : 0.8)}
+.param vlow={overrange ? max(0, 1.1 - vhigh) : vhigh - 0.5}
+.csparam vhigh={vhigh} vlow={vlow} edge={edge}
 
-* swap times
+* swaps in the track window
 * Channel 1 tracks from 80.5 and 120.5 ns. The first swap comes 2 ns into its track, while S_TP
 * alone holds its plates, and the second 3 ns in, as S_T closes. Every other channel converts the
-* old sign and tracks the new one. Both stay clear of the 0.3 ns after a sampling edge, where the
-* released plate still follows the pin until S_B opens.
+* old sign and tracks the new one.
 .param swap1=82.5n swap2=123.5n
 
 VDD vdd 0 pwl(0 0 4n {vdd})
@@ -37,7 +38,7 @@ RINN srcn inn 50
 * reltol 1e-3 read every figure within 8 mV of 1e-4, at half the time points
 .option reltol=1e-3
 .options klu
-.tran 0.1n 162n 0 0.1n uic
+.tran 0.1n {edge ? 115n : 162n} 0 0.1n uic
 
 .control
 set wr_singlescale
@@ -57,6 +58,30 @@ foreach net $nets
   save xcore.$net
 end
 save pre0 pre1 pre2 pre3 pre4 xcore.gd
+
+* swaps after a sampling edge, one in each slot from 60.5 ns (channels 2, 3, 0, 1, 2, 3), each later
+* after its CK edge; until S_B opens, the released top plate follows its bottom plates
+if edge
+  let slot = 60.5n
+  let high = vhigh
+  let low = vlow
+  set pinp = ( 0 $&high )
+  set pinn = ( 0 $&low )
+  foreach offset 0.15n 0.25n 0.35n 0.45n 0.6n 0.8n
+    let start = slot + $offset
+    let end = start + 50p
+    set pinp = ( $pinp $&start $&high $&end $&low )
+    set pinn = ( $pinn $&start $&low $&end $&high )
+    let swap = high
+    let high = low
+    let low = swap
+    let slot = slot + 10n
+  end
+  compose pinp values $pinp
+  compose pinn values $pinn
+  alter @vinp[pwl] = pinp
+  alter @vinn[pwl] = pinn
+end
 run
 rusage trantime tranpoints
 

@@ -22,9 +22,9 @@ namespace eval headroom {
         isosub {isolated well} nwell n-well
     }
 
-    # the oxide sees gate to bulk only while the channel is off, and gate to source or drain otherwise.
-    # The off state's end is read between table points, so that a fast gate ramp reads the same
-    # whatever the simulator's step.
+    # the headroom figure counts gate to bulk only while the channel is off, and gate to source or
+    # drain otherwise. The off state's end is read between table points, so that a fast gate ramp
+    # reads the same whatever the simulator's step.
     variable conducting 0.4
 
     # the gate only approaches an input at VSS, so 10 mV above the input counts as reached
@@ -258,9 +258,12 @@ proc headroom::pair_name {model first second} {
 }
 
 # largest voltage across any counted pair of any device of the given instances:
-# dict of volts, device, pair, time, the largest gate to bulk left out while conducting, and
-# by_pair, the same dict of volts, device and time for each pair name
-proc headroom::worst {table instances devices} {
+# dict of volts, device, pair, time, the largest gate to bulk left out, and by_pair, the same dict
+# of volts, device and time for each pair name. Gate to bulk counts while the device is off (rule
+# off) or only with the gate on the accumulating side of its bulk, below it for an NMOS and above
+# it for a PMOS (rule accumulation), because a gate on the other side is over a depleted or
+# inverted surface that follows the source and drain.
+proc headroom::worst {table instances devices {rule off}} {
     variable conducting
     set times [measure::column $table time]
     set worst [dict create volts -1.0 device {} pair {} time 0.0]
@@ -290,7 +293,14 @@ proc headroom::worst {table instances devices} {
                 foreach va $a vb $b {
                     incr index
                     set volts [expr {abs($va - $vb)}]
-                    if {$gate_bulk} {
+                    if {$gate_bulk && $rule eq "accumulation"} {
+                        if {$sense * ($vb - $va) < 0.0} {
+                            if {$volts > [dict get $skipped volts]} {
+                                set skipped [dict create volts $volts device $instance.$name]
+                            }
+                            continue
+                        }
+                    } elseif {$gate_bulk} {
                         set margin [expr {max($sense * ($va - [lindex $source $index]),
                             $sense * ($va - [lindex $drain $index])) - $conducting}]
 
@@ -494,6 +504,16 @@ proc headroom::arguments {arguments} {
     return [list $options $groups]
 }
 
+# a comment on the largest gate to bulk that a result left out, if any
+proc headroom::skipped_line {worst what} {
+    set skipped [dict get $worst skipped]
+    if {[dict get $skipped device] eq ""} {
+        return {}
+    }
+    return [list [format "# %s, not counted: %.4f V on %s" $what [dict get $skipped volts] \
+        [dict get $skipped device]]]
+}
+
 # the bench's lines: a comment naming the largest pair, then the figures
 proc headroom::report {arguments} {
     variable rated_pairs
@@ -521,7 +541,8 @@ proc headroom::report {arguments} {
             }
         }
         set label [expr {[dict exists $group -label] ? [dict get $group -label] : ""}]
-        dict lappend results $label [worst $table $instances $devices]
+        set rule [expr {[dict get $options -report] eq "pairs" ? "accumulation" : "off"}]
+        dict lappend results $label [worst $table $instances $devices $rule]
     }
 
     set lines {}
@@ -545,18 +566,13 @@ proc headroom::report {arguments} {
                     set gate [expr {max($gate, $volts)}]
                 }
             }
-            set skipped [dict get $worst skipped]
-            if {[dict get $skipped device] ne ""} {
-                lappend lines [format "# %sgate to bulk while conducting, not counted: %.4f V on %s" \
-                    $heading [dict get $skipped volts] [dict get $skipped device]]
-            }
+            lappend lines {*}[skipped_line $worst "${heading}gate to bulk toward inversion"]
             lappend figures [format "%sgate_v = %.5g" $prefix $gate]
         }
         return [concat $lines $figures]
     }
 
     set worst [merge [concat {*}[dict values $results]]]
-    set skipped [dict get $worst skipped]
 
     if {[dict exists $options -vdd]} {
         set vdd [dict get $options -vdd]
@@ -568,10 +584,7 @@ proc headroom::report {arguments} {
     set volts [dict get $worst volts]
     lappend lines [format "# largest pair: %s %s, %.4f V at %.3f ns" [dict get $worst device] \
         [dict get $worst pair] $volts [expr {[dict get $worst time] / 1e-9}]]
-    if {[dict get $skipped device] ne ""} {
-        lappend lines [format "# gate to bulk while conducting, not counted: %.4f V on %s" \
-            [dict get $skipped volts] [dict get $skipped device]]
-    }
+    lappend lines {*}[skipped_line $worst "gate to bulk while conducting"]
     lappend lines [format "max_pair_v = %.5g" $volts]
     lappend lines [format "headroom_v = %.5g" [expr {$vdd - $volts}]]
 

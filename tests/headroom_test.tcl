@@ -273,9 +273,11 @@ test headroom_gate_never_released_fails {
     check_error {headroom::gate_timing $table x1 {{bootn inn}} rel 1.2} "does not reach its input"
 }
 
-# slices flattened into their parent: two rows with a known largest voltage on each rated pair.
+# slices flattened into their parent: three rows with a known largest voltage on each rated pair.
 # XS1.XMT is off in the first row and conducting in the second, and its gate reaches 0.4 V over the
-# star 1/7 of the way, at 1.4 + 0.1/7 V from its bulk; slice 0's XMS reaches it at 0.4 V.
+# star 1/7 of the way, at 1.4 + 0.1/7 V from its bulk; slice 0's XMS reaches it at 0.4 V. In the
+# third row the dummies' gate line is 0.25 V below VSS, the largest gate to bulk on the
+# accumulating side.
 proc nested_devices {} {
     return [lindex [headroom::read_netlist [file join $::cases headroom_nested.spice] nested] 1]
 }
@@ -316,7 +318,10 @@ test headroom_pairs_report_lines {
     set lines [headroom::report [nested_arguments]]
     check_equal [lindex $lines 0] "# largest gate to source: x1.XS1.XMT, 1.6000 V at 1.000 ns"
     check_equal [lrange $lines end-4 end] [list "gate_source_v = 1.6" "gate_drain_v = 1.55" \
-        "gate_bulk_v = 1.4143" "drain_source_v = 1.3" "gate_v = 1.6"]
+        "gate_bulk_v = 0.25" "drain_source_v = 1.3" "gate_v = 1.6"]
+    check_equal [lindex $lines 2] "# largest gate to bulk: x1.XS0.XMD, 0.2500 V at 2.000 ns"
+    check_equal [lindex $lines 4] \
+        "# gate to bulk toward inversion, not counted: 1.5000 V on x1.XS1.XMT"
 }
 
 test headroom_pairs_either_order {
@@ -341,7 +346,7 @@ test headroom_pairs_either_order {
 test headroom_device_patterns {
     set lines [headroom::report [nested_arguments -devices XS0.*]]
     check_equal [lrange $lines end-4 end] [list "gate_source_v = 1.45" "gate_drain_v = 1.55" \
-        "gate_bulk_v = 0.4" "drain_source_v = 1.2" "gate_v = 1.55"]
+        "gate_bulk_v = 0.25" "drain_source_v = 1.2" "gate_v = 1.55"]
     check_error {headroom::report [nested_arguments -devices xq*]} "no device of nested matches xq*"
 }
 
@@ -360,7 +365,7 @@ test headroom_groups_add_up {
     foreach order [list [concat [nested_arguments] $pair] [concat $pair [nested_arguments]]] {
         set lines [headroom::report [concat $order -table $table]]
         check_equal [lindex $lines end-4] "gate_source_v = 1.7"
-        check_equal [lindex $lines end-2] "gate_bulk_v = 1.4143"
+        check_equal [lindex $lines end-2] "gate_bulk_v = 0.5"
     }
 }
 
@@ -395,6 +400,20 @@ test headroom_gate_bulk_edge_between_points {
         check_close [dict get $worst by_pair "gate to bulk" volts] 1.7 1e-9
         check_close [dict get $worst by_pair "gate to bulk" time] 1.7e-9 1e-15
     }
+}
+
+# XM's gate goes from 0.3 V below its bulk to 1.5 V above it and XQ's from 0.7 V above to 1.2 V
+# below; the accumulating side counts 0.3 and 0.7 V, while the off rule reads XM between the rows
+test headroom_gate_bulk_accumulating_side {
+    set table [gate_table {{0.0 -0.3 0.5 0.5 1.9 0.5 0.5} {1e-9 1.5 0.5 0.5 0.0 0.5 0.5}}]
+    foreach {device counted skipped} {XM 0.3 1.5 XQ 0.7 1.2} {
+        set worst [headroom::worst $table x1 [gate_devices $device] accumulation]
+        check_close [dict get $worst by_pair "gate to bulk" volts] $counted 1e-9
+        check_close [dict get $worst by_pair "gate to bulk" time] 0.0 1e-15
+        check_close [dict get $worst skipped volts] $skipped 1e-9
+    }
+    set worst [headroom::worst $table x1 [gate_devices XM]]
+    check_close [dict get $worst by_pair "gate to bulk" volts] 0.9 1e-9
 }
 
 test headroom_bad_arguments_fail {
