@@ -156,9 +156,9 @@ Operating conditions
      - 0
      -
      - VDD
-     - V, with the common mode in range. Such an input gives code 0 or 31. At ff_hot it takes the
-       S_B switches over the sg13_lv gate rating as they turn on, and a pin step just after a
-       sampling edge takes the top-plate switches over it (see What is not met).
+     - V, with the common mode in range. Such an input gives code 0 or 31. A pin step that starts
+       0.15 to 0.6 ns after the CK edge of a sampling slot takes the top-plate switches over the
+       sg13_lv gate rating at every corner, up to 1.890 V at ff_hot (see What is not met).
 
 The figures below are given at three corners, each with the kit's mismatch models where a row
 takes samples.
@@ -455,36 +455,56 @@ repeated here.
      - -0.063 V, not met
      - schematic
      - cmpstress, CI of ecfba9b
-   * - Largest gate to source, gate to drain or gate to bulk while off of any sampler device,
-       in range and over range (sampler_gate_rating, sampler_gate_rating_overrange)
+   * - Largest gate to source, gate to drain or accumulating gate to bulk of any sampler device,
+       pins swapped in track windows, in range and over range (sampler_gate_rating,
+       sampler_gate_rating_overrange)
      - at most 1.65 V
      - 1.298 V, 1.435 V
      - 1.171 V, 1.236 V
      - 1.419 V, 1.575 V
      - extracted core
-     - rating, CI of ecfba9b
-   * - Largest drain to source of any sampler device, both inputs (sampler_drain_source_rating)
-     - at most 1.5 V
-     - 0.808 V
-     - 0.790 V
-     - 0.792 V
-     - extracted core
-     - rating, CI of ecfba9b
-   * - Largest gate to source, gate to drain or gate to bulk while off of any S_B switch, in range
-       and over range (input_switch_gate_rating, input_switch_gate_rating_overrange)
+     - rating, signoff sim on 469c85e
+   * - The same, pins swapped after sampling edges (sampler_edge_gate_rating,
+       sampler_edge_gate_rating_overrange)
      - at most 1.65 V
-     - 1.198 V, 1.583 V
-     - 1.199 V, 1.471 V
-     - 1.249 V, 1.675 V, not met
+     - 1.562 V, 1.831 V, not met
+     - 1.445 V, 1.728 V, not met
+     - 1.643 V, 1.890 V, not met
      - extracted core
-     - rating, CI of ecfba9b
-   * - Largest drain to source of any S_B switch, both inputs (input_switch_drain_source_rating)
+     - rating, signoff sim on 469c85e
+   * - Largest drain to source of any sampler device, both inputs, track-window and edge swaps
+       (sampler_drain_source_rating, sampler_edge_drain_source_rating)
      - at most 1.5 V
-     - 1.388 V
-     - 1.269 V
-     - 1.454 V
+     - 0.808 V, 0.923 V
+     - 0.790 V, 0.945 V
+     - 0.792 V, 0.844 V
      - extracted core
-     - rating, CI of ecfba9b
+     - rating, signoff sim on 469c85e
+   * - Largest gate to source, gate to drain or accumulating gate to bulk of any S_B switch, pins
+       swapped in track windows, in range and over range (input_switch_gate_rating,
+       input_switch_gate_rating_overrange)
+     - at most 1.65 V
+     - 1.181 V, 1.316 V
+     - 1.099 V, 1.166 V
+     - 1.249 V, 1.397 V
+     - extracted core
+     - rating, signoff sim on 469c85e
+   * - The same, pins swapped after sampling edges (input_switch_edge_gate_rating,
+       input_switch_edge_gate_rating_overrange)
+     - at most 1.65 V
+     - 1.240 V, 1.328 V
+     - 1.161 V, 1.240 V
+     - 1.320 V, 1.404 V
+     - extracted core
+     - rating, signoff sim on 469c85e
+   * - Largest drain to source of any S_B switch, both inputs, track-window and edge swaps
+       (input_switch_drain_source_rating, input_switch_edge_drain_source_rating)
+     - at most 1.5 V
+     - 1.388 V, 1.390 V
+     - 1.269 V, 1.265 V
+     - 1.454 V, 1.454 V
+     - extracted core
+     - rating, signoff sim on 469c85e
    * - Bit-weight error of the drawn array, worst of 8 samples (carray_weight_error)
      - at most 0.1 LSB
      - 0.041 LSB
@@ -531,12 +551,17 @@ repeated here.
      - flow, CI of ecfba9b
 
 The rating rows hold every device of ``nesta_sampler`` and the twelve S_B switches of each channel
-in the whole converter to the sg13_lv rating: 1.65 V from gate to source, drain or bulk, and 1.5 V
-from drain to source. A device counts as off, and its gate to bulk counts, until its gate is 0.4 V
-above its source or drain. The pins sit at 0.8 V and 0.3 V in range, and over range at 1.3 V (VDD
-at tt and ss_cold) and 0 V (0.02 V at ss_cold). They swap with 50 ps edges 2 ns and 3 ns into two
-track windows of channel 1, and every other channel tracks the new sign after converting the old
-one.
+in the whole converter to the sg13_lv rating: 1.65 V from gate to source, gate to drain and gate to
+bulk, and 1.5 V from drain to source. Gate to bulk counts with the gate on the accumulating side
+of the bulk (below it for an NMOS, above it for a PMOS). On the other side the surface follows the
+source and drain, and gate to source and gate to drain bound the oxide. The pins swap with 50 ps
+edges in two kinds of run. In the first they sit at 0.8 V and 0.3 V in range, and over range at
+1.3 V (VDD at tt and ss_cold) and 0 V (0.02 V at ss_cold), and swap 2 ns and 3 ns into two track
+windows of channel 1, so that every other channel tracks the new sign after converting the old
+one. In the second they sit at 0.85 V and 0.35 V in range, over range as before, and swap once in
+each of six sampling slots, 0.15, 0.25, 0.35, 0.45, 0.6 and 0.8 ns after the CK edge. The figures
+are from ``signoff sim signoff/nesta.toml rating --corner tt,ss_cold,ff_hot --at overrange=0,1
+--at edge=0,1`` on commit 469c85e.
 
 An ideal converter on the ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against
 each channel's own line. The ramp steps 31/32 LSB a conversion in each channel, and each channel's
@@ -578,43 +603,39 @@ an ideal quantizer reads 31.0 dB.
 What is not met
 ---------------
 
-Four rows of the sign-off are not met, and each stays printed as unmet with its best figure. The
-first three have three or more recorded attempts in *Design failures*, under the section named
-below, and the fourth has none yet.
+Four rows of the sign-off are not met, and each stays printed as unmet with its best figure after
+three or more recorded attempts in *Design failures*, under the section named below.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst figure, CI of ecfba9b
+     - Worst figure
      - Cause
    * - skew_top_floor
      - -0.02 V
-     - -0.0225 V at ss_cold, -0.0222 V at tt
+     - -0.0225 V at ss_cold, -0.0222 V at tt (CI of ecfba9b)
      - The sampled top plate follows the star down while its S_T turns off, and again as REL
        lifts the bottom plates ('Top plates below -0.02 V with the drawn sampler').
    * - rampdrv_headroom
      - 0 V
-     - -0.162 V at ss_cold
+     - -0.162 V at ss_cold (CI of ecfba9b)
      - The bootstrap capacitor's bottom plate dips below VSS as the ramp starts, and edges
        overshoot the rails ('Ramp driver junctions at the boot level').
    * - comparator_overrange_headroom
      - 0 V
-     - -0.063 V at ff_hot
+     - -0.063 V at ff_hot (CI of ecfba9b)
      - The SR-latch PMOS sees 1.383 V from drain to source. CKB and CONV themselves reach 1.356 V
        and 1.349 V from their drivers, so no change inside the comparator does better than
        -0.036 V ('Comparator stress with an over-range input').
-   * - input_switch_gate_rating_overrange
+   * - sampler_edge_gate_rating_overrange
      - 1.65 V
-     - 1.675 V at ff_hot
-     - The S_B gates pass 0.4 V above a 1.28 V pin as they turn on, with their bulk at VSS
-       ('Top plates below ground as an over-range input changes sign').
-
-An over-range pin step within 0.3 ns after a sampling edge takes the top-plate switches over the
-rating as well, because the released plate follows the pin until S_B opens. A swap 0.2 ns after a
-sampling edge at ff_hot gives 1.800 V from gate to channel on that channel's S_T dummy (one run of
-the rating bench outside CI). The rating bench keeps its swaps clear of that window.
+     - 1.890 V at ff_hot, 1.831 V at tt, 1.728 V at ss_cold (rating, signoff sim on 469c85e)
+     - An over-range pin step that starts 0.15 to 0.6 ns after the CK edge of a sampling slot
+       drags the released top plate down with its bottom plates until S_B opens, to about
+       -0.57 V, with the S_T dummies' gates at VDD ('Top plates dragged below ground after a
+       sampling edge').
 
 Budgets of the architecture plan are missed, though no row rests on them alone. In the clean-clone
 CI run of commit ecfba9b on this machine the model bench took 5.7 to 8.3 minutes a sample against
@@ -629,12 +650,14 @@ channels 1 to 3, channel 4's lead from the bench's own PRE sequence ('Top plates
 an over-range input changes sign').
 
 Eight crossings of process, supply, temperature and passives outside the locked corners are run by
-``make crossed`` (commit ecfba9b). At 1.32 V and -40 C the step bench's top plates fall to
--27.2 mV (ff) and -25.6 mV (ss) against -20 mV, and S_B reads 1.557 V (ss) and 1.503 V (ff) from
-drain to source with the over-range input, against 1.5 V. The open rows above miss there as well,
-and every other row of the settle, ramp driver, comparator stress, skew, offset and rating benches
-holds. One of the two comparator stress samples at ss, 1.32 V and -40 C stopped with 'timestep too
-small'.
+``make crossed`` (commit ecfba9b), and its rating bench alone was run again on commit 469c85e
+without mismatch. At 1.32 V and -40 C the step bench's top plates fall to -27.2 mV (ff) and
+-25.6 mV (ss) against -20 mV, and S_B reads 1.557 V (ss) and 1.503 V (ff) from drain to source
+with the over-range input, against 1.5 V. With the in-range swaps after a sampling edge the sampler
+reads 1.695 V (ss, 1.32 V, -40 C), 1.662 V (ff, 1.32 V, -40 C) and 1.654 V (ff, 1.32 V, 125 C,
+worst-case passives), against 1.65 V. The open rows above miss there as well, and every other row
+of the settle, ramp driver, comparator stress, skew, offset and rating benches holds. One of the two
+comparator stress samples at ss, 1.32 V and -40 C stopped with 'timestep too small'.
 
 The benches simulate the star dummies with the junction that Magic's extraction gives them
 (15.4 um2 where 2.65 um2 is drawn). With the drawn areas put back, one skew sample at tt read

@@ -292,3 +292,9 @@ eased.
      - low
      - S_TP is 6 um, not 1 um.
      - rating ``sampler_gate_v`` (rows ``sampler_gate_rating*``)
+   * - 33
+     - An over-range pin step just after a sampling edge drags the released plate to -0.57 V,
+       past the S_T dummy's gate rating.
+     - medium
+     - None kept after three attempts; in range it holds.
+     - rating ``sampler_gate_v``, edge swaps (``sampler_edge_*``)

@@ -502,17 +502,58 @@ at -12.9 and -9.3 mV, and with every threshold set to zero the same parameters r
 30.81 dB. The stretch row (29 dB) is missed there; the comparator and its offset bench are
 unchanged (offset_sigma 3.76, 3.39 and 4.98 mV).
 
-Two cases stay over the rating. The S_B gates pass 0.4 V above a 1.28 V pin as they turn on, and
-the rating script counts a device as off until then, so S_B reads 1.675 V from gate to bulk at
-ff_hot over range, as it did before (1.677 V). No attempt has been made on it; the row
-``input_switch_gate_rating_overrange`` is open. A pin step within 0.3 ns after a sampling edge
-moves the released plate with the pin until S_B opens: with one swap 0.2 ns after channel 0's edge
-at ff_hot, the S_T dummy of that channel reads 1.800 V (1.835 V with the 1 um S_TP). The bench
-keeps its swaps clear of that window, and the case is listed in ``signoff/pending`` (key
-``sampling_edge_step``). Outside the locked corners, S_B reads 1.557 V from drain to source over
-range at ss, 1.32 V and -40 C, where the 1 um S_TP gave about 1.54 V, and 1.503 V at ff, 1.32 V and
--40 C (``make crossed``); they are listed with the crossings.
+Two cases were left over the rating: S_B turning on over range (1.675 V from gate to bulk at
+ff_hot) and a pin step just after a sampling edge. The next note takes up both. Outside the locked
+corners, S_B reads 1.557 V from drain to source over range at ss, 1.32 V and -40 C, where the 1 um
+S_TP gave about 1.54 V, and 1.503 V at ff, 1.32 V and -40 C (``make crossed``); they are listed
+with the crossings.
 
 The rating script first read the S_B figure only at the simulator's points, which fell on the
 gate ramp differently with reltol 1e-3 and 1e-4 (1.589 and 1.655 V for the same circuit). It now
 reads the end of the off state between two points, which gave 1.675 V for both.
+
+Top plates dragged below ground after a sampling edge
+-----------------------------------------------------
+The rating bench now also swaps the pins once in each of six sampling slots, 0.15, 0.25, 0.35,
+0.45, 0.6 and 0.8 ns after the CK edge (``--at edge=1``). Over range, the S_T dummy of the channel
+just sampled reads 1.890 V from gate to channel at ff_hot (swap at 0.25 ns), 1.831 V at tt
+(0.35 ns) and 1.728 V at ss_cold (0.6 ns), against 1.65 V. In range it reads 1.643, 1.562 and
+1.445 V, and S_B stays at 1.404 V from gate to drain and 1.454 V from drain to source
+(``signoff sim signoff/nesta.toml rating --corner tt,ss_cold,ff_hot --at overrange=0,1 --at
+edge=0,1`` on commit 469c85e, extracted sampler).
+
+G falls 0.21, 0.26 and 0.38 ns after the CK edge at ff_hot, tt and ss_cold, and releases the top
+plate. S_B still passes a falling pin until REL has pulled its gate under the new pin level, about
+0.2 ns after G at ff_hot and 0.45 ns at ss_cold, where the boot node has not begun to fall 0.22 ns
+after G. In that window the floating top plate follows k times the step, until its junctions and
+the S_TP and S_T channels, whose gates are at VSS, hold it near -0.57 V at ff_hot and -0.64 V at
+ss_cold. The dummies' gates are at VDD by then, because the dummies must take back the S_T charge
+as S_T opens. A swap that starts 60 ps before G falls at ff_hot pulls the plate to -0.39 V and the
+floating star to -0.36 V while S_T is still closed, and S_T itself reads 1.706 V.
+
+Three attempts, each recorded under ``signoff/attempts`` with its runs, were taken out:
+
+- the pull-down stacks of both boot nodes doubled: the release fell from 0.161 to 0.142 ns at
+  ff_hot, but the worst swaps start before REL reaches the stack, and the figures stayed at 1.889,
+  1.830 and 1.728 V while the ramp driver's headroom fell by about 0.1 V;
+- the dummies turned on about 0.3 ns after S_T opens, through a delay in ``nesta_sampctl``:
+  1.694, 1.654 and 1.579 V, now from S_T during the swap at G and from a star dummy, but the
+  uncompensated S_T charge took the settle bench's top plates to -0.038 to -0.054 V, against the
+  -0.02 V of ``settle_top_floor``, which is otherwise met;
+- the top-plate and star dummies replaced by 11.6 fF of cap_cmim on the same gate lines (schematic
+  sampler): 1.788, 1.700 and 1.664 V, now from S_T itself, with the pedestal at 34 to 49 mV against
+  50 mV and S_B at 1.525 V from drain to source at ff_hot.
+
+A swap that starts as G falls reaches the plate before S_B can open at any release speed, and S_B
+must open after S_G for the global top-plate sampling to set the instant. The only clamp on the
+plate within reach is its own junctions, and every device whose gate is at VDD on that plate then
+sees more than 1.65 V: the dummies, which the top-plate floor needs at once, and S_T while it turns
+off. The row ``sampler_edge_gate_rating_overrange`` stays open with 1.890 V at ff_hot. In range the
+case is met at every corner, with 7 mV to spare at ff_hot.
+
+The S_B reading of the last note was no rating case. An NMOS whose gate is above its bulk has a
+depleted or inverted surface that follows its source and drain, so the oxide sees gate to source
+and gate to drain, which are counted. The rating script's pairs report now counts gate to bulk
+only with the gate on the accumulating side (below the bulk for an NMOS, above it for a PMOS), and
+S_B reads 1.397 V over range at ff_hot, from gate to drain. The headroom figures of the ramp
+driver and the comparator keep the off-state rule.

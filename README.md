@@ -53,10 +53,12 @@ samples).
 | Ramp driver headroom, over-range input | 0 V | -0.113 V | -0.162 V | -0.097 V | rampdrv |
 | Ramp driver release | 0.3 ns | 0.186 ns | 0.258 ns | 0.161 ns | rampdrv |
 | Comparator headroom, over-range input | 0 V | | | -0.063 V | cmpstress |
-| Sampler gate to source, drain or bulk (off), in range and over range (sampler_gate_rating*) | 1.65 V | 1.298, 1.435 V | 1.171, 1.236 V | 1.419, 1.575 V | rating |
-| Sampler drain to source, both inputs | 1.5 V | 0.808 V | 0.790 V | 0.792 V | rating |
-| S_B gate to source, drain or bulk (off), in range and over range (input_switch_gate_rating*) | 1.65 V | 1.198, 1.583 V | 1.199, 1.471 V | 1.249, 1.675 V | rating |
-| S_B drain to source, both inputs | 1.5 V | 1.388 V | 1.269 V | 1.454 V | rating |
+| Sampler gate to source, drain or accumulating bulk, in range and over range (sampler_gate_rating*) | 1.65 V | 1.298, 1.435 V | 1.171, 1.236 V | 1.419, 1.575 V | rating |
+| The same, pins swapped after sampling edges (sampler_edge_gate_rating*) | 1.65 V | 1.562, 1.831 V | 1.445, 1.728 V | 1.643, 1.890 V | rating |
+| Sampler drain to source, both inputs, track-window and edge swaps | 1.5 V | 0.808, 0.923 V | 0.790, 0.945 V | 0.792, 0.844 V | rating |
+| S_B gate to source, drain or accumulating bulk, in range and over range (input_switch_gate_rating*) | 1.65 V | 1.181, 1.316 V | 1.099, 1.166 V | 1.249, 1.397 V | rating |
+| The same, pins swapped after sampling edges (input_switch_edge_gate_rating*) | 1.65 V | 1.240, 1.328 V | 1.161, 1.240 V | 1.320, 1.404 V | rating |
+| S_B drain to source, both inputs, track-window and edge swaps | 1.5 V | 1.388, 1.390 V | 1.269, 1.265 V | 1.454, 1.454 V | rating |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic |
 | Bit-weight error of the drawn array, worst of 8 samples | 0.1 LSB | 0.041 LSB | 0.040 LSB | 0.043 LSB | carray |
 | Spread of the drawn sampler's five slices, worst of 8 samples | 2.5 ps | 1.13 ps | 1.43 ps | 1.04 ps | sampler |
@@ -78,12 +80,16 @@ built, they left 10 to 24 words apart and the model 1.89 dB under the transistor
 paths only' in `doc/failures.rst`).
 
 The rating rows hold every device of the sampler and the S_B switches to the sg13_lv rating in the
-whole converter, with the pins swapped in range and over range (1.3 V and 0 V at ff_hot) twice, so
-that each channel tracks a new sign after converting the old one. With an over-range input the
-S_B gates pass 0.4 V above the pin as they turn on and read 1.675 V from gate to bulk at ff_hot,
-which stays open, and a pin step within 0.3 ns after a sampling edge takes the sampled channel's
-S_T dummy to 1.800 V ('Top plates below ground as an over-range input changes sign' in
-`doc/failures.rst`).
+whole converter, with the pins swapped in range and over range (1.3 V and 0 V at ff_hot). One run
+swaps them twice inside track windows, so that each channel tracks a new sign after converting the
+old one. The other swaps them once in each of six sampling slots, 0.15 to 0.8 ns after the CK edge,
+while the released top plate still follows its bottom plates until S_B opens. Over range that
+step drags the plate to its junctions' level, and the S_T dummy of the channel just sampled reads
+1.890 V from gate to channel at ff_hot, 1.831 V at tt and 1.728 V at ss_cold. That row
+(sampler_edge_gate_rating_overrange) is open after three attempts ('Top plates dragged below ground
+after a sampling edge' in `doc/failures.rst`, records in `signoff/attempts`). The rating rows and
+their figures come from `signoff sim signoff/nesta.toml rating --corner tt,ss_cold,ff_hot --at
+overrange=0,1 --at edge=0,1` on commit 469c85e.
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
@@ -138,23 +144,27 @@ fails when any comparator threshold lies more than 10 mV from zero or the model 
 
 ### Crossed corners
 
-`make crossed` runs the settle, rampdrv, offset, cmpstress and skew benches at eight crossings that
-the locked corners leave out, with two mismatch samples each: ss at 1.32 V and -40 C, ss at 1.08 V
-and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, ss at 1.08 V and -40 C with best-case
-passives, ff at 1.32 V and 125 C with worst-case passives, and sf and fs at 1.08 V and -40 C. Its
-last run (commit ecfba9b, with the rating bench) found two rows that hold at the locked corners and
-miss there. The step bench's top-plate floor (settle_top_floor) reads -27.2 mV at ff and -25.6 mV
-at ss, both at 1.32 V and -40 C, against -20 mV ('Top plates below -0.02 V at 1.32 V and -40 C'
-in `doc/failures.rst`). S_B reads 1.557 V from drain to source over range at ss, 1.32 V and
--40 C, and 1.503 V at ff, 1.32 V and -40 C, against 1.5 V (input_switch_drain_source_rating). Of
-the rows open anyway, skew_top_floor reads -25.2 mV at ss, 1.32 V and -40 C, rampdrv_headroom and
-comparator_overrange_headroom -0.159 V at ss and -40 C with best-case passives, and
-input_switch_gate_rating_overrange 1.680 V at ss, 1.32 V and -40 C. One of the two mismatch
-samples of the comparator stress bench at ss, 1.32 V and -40 C stopped with 'timestep too small'.
-Every other row held: star_floor at most -43.1 mV, skew_spread at most 2.90 ps, offset_sigma
-5.49 mV (2 samples), the pedestal at most 12.7 mV in the step bench and 10.4 mV in the skew bench,
-the sampler's rating rows at most 1.594 V. The crossings are listed in `signoff/pending` (key
-`crossed_corners`).
+`make crossed` runs the settle, rampdrv, offset, cmpstress, skew and rating benches at eight
+crossings that the locked corners leave out, with two mismatch samples each: ss at 1.32 V and
+-40 C, ss at 1.08 V and 125 C, ff at 1.08 V and 125 C, ff at 1.32 V and -40 C, ss at 1.08 V and
+-40 C with best-case passives, ff at 1.32 V and 125 C with worst-case passives, and sf and fs at
+1.08 V and -40 C. Its last run (commit ecfba9b) and a run of the rating bench alone on commit
+469c85e (`signoff sim tests/cases/crossed.toml rating` at the eight crossings, without mismatch)
+found three rows that hold at the locked corners and miss there. The step bench's top-plate floor
+(settle_top_floor) reads -27.2 mV at ff and -25.6 mV at ss, both at 1.32 V and -40 C, against
+-20 mV ('Top plates below -0.02 V at 1.32 V and -40 C' in `doc/failures.rst`). S_B reads 1.557 V
+from drain to source over range at ss, 1.32 V and -40 C, and 1.503 V at ff, 1.32 V and -40 C,
+against 1.5 V (input_switch_drain_source_rating), and 1.553 and 1.504 V with the swaps after a
+sampling edge. With those swaps in range the sampler reads 1.695 V at ss, 1.32 V and -40 C,
+1.662 V at ff, 1.32 V and -40 C, and 1.654 V at ff, 1.32 V and 125 C with worst-case passives
+(sampler_edge_gate_rating). Of the rows open anyway, skew_top_floor reads -25.2 mV at ss, 1.32 V
+and -40 C, rampdrv_headroom and comparator_overrange_headroom -0.159 V at ss and -40 C with
+best-case passives, and sampler_edge_gate_rating_overrange 2.037 V at ss, 1.32 V and -40 C. One of
+the two mismatch samples of the comparator stress bench at ss, 1.32 V and -40 C stopped with
+'timestep too small'. Every other row held: star_floor at most -43.1 mV, skew_spread at most
+2.90 ps, offset_sigma 5.49 mV (2 samples), the pedestal at most 12.7 mV in the step bench and
+10.4 mV in the skew bench, the sampler's track-window rating rows at most 1.594 V and the S_B gate
+rows at most 1.462 V. The crossings are listed in `signoff/pending` (key `crossed_corners`).
 
 ### The star's share
 
