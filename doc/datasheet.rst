@@ -463,7 +463,7 @@ repeated here.
      - 1.171 V, 1.236 V
      - 1.419 V, 1.575 V
      - extracted core
-     - rating, signoff sim on 469c85e
+     - rating, CI of 39d3133
    * - The same, pins swapped after sampling edges (sampler_edge_gate_rating,
        sampler_edge_gate_rating_overrange)
      - at most 1.65 V
@@ -471,7 +471,7 @@ repeated here.
      - 1.445 V, 1.728 V, not met
      - 1.643 V, 1.890 V, not met
      - extracted core
-     - rating, signoff sim on 469c85e
+     - rating, CI of 39d3133
    * - Largest drain to source of any sampler device, both inputs, track-window and edge swaps
        (sampler_drain_source_rating, sampler_edge_drain_source_rating)
      - at most 1.5 V
@@ -479,7 +479,7 @@ repeated here.
      - 0.790 V, 0.945 V
      - 0.792 V, 0.844 V
      - extracted core
-     - rating, signoff sim on 469c85e
+     - rating, CI of 39d3133
    * - Largest gate to source, gate to drain or accumulating gate to bulk of any S_B switch, pins
        swapped in track windows, in range and over range (input_switch_gate_rating,
        input_switch_gate_rating_overrange)
@@ -488,7 +488,7 @@ repeated here.
      - 1.099 V, 1.166 V
      - 1.249 V, 1.397 V
      - extracted core
-     - rating, signoff sim on 469c85e
+     - rating, CI of 39d3133
    * - The same, pins swapped after sampling edges (input_switch_edge_gate_rating,
        input_switch_edge_gate_rating_overrange)
      - at most 1.65 V
@@ -496,7 +496,7 @@ repeated here.
      - 1.161 V, 1.240 V
      - 1.320 V, 1.404 V
      - extracted core
-     - rating, signoff sim on 469c85e
+     - rating, CI of 39d3133
    * - Largest drain to source of any S_B switch, both inputs, track-window and edge swaps
        (input_switch_drain_source_rating, input_switch_edge_drain_source_rating)
      - at most 1.5 V
@@ -504,7 +504,7 @@ repeated here.
      - 1.269 V, 1.265 V
      - 1.454 V, 1.454 V
      - extracted core
-     - rating, signoff sim on 469c85e
+     - rating, CI of 39d3133
    * - Bit-weight error of the drawn array, worst of 8 samples (carray_weight_error)
      - at most 0.1 LSB
      - 0.041 LSB
@@ -560,8 +560,7 @@ edges in two kinds of run. In the first they sit at 0.8 V and 0.3 V in range, an
 windows of channel 1, so that every other channel tracks the new sign after converting the old
 one. In the second they sit at 0.85 V and 0.35 V in range, over range as before, and swap once in
 each of six sampling slots, 0.15, 0.25, 0.35, 0.45, 0.6 and 0.8 ns after the CK edge. The figures
-are from ``signoff sim signoff/nesta.toml rating --corner tt,ss_cold,ff_hot --at overrange=0,1
---at edge=0,1`` on commit 469c85e.
+are from the clean-clone CI run of commit 39d3133.
 
 An ideal converter on the ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against
 each channel's own line. The ramp steps 31/32 LSB a conversion in each channel, and each channel's
@@ -631,17 +630,19 @@ three or more recorded attempts in *Design failures*, under the section named be
        -0.036 V ('Comparator stress with an over-range input').
    * - sampler_edge_gate_rating_overrange
      - 1.65 V
-     - 1.890 V at ff_hot, 1.831 V at tt, 1.728 V at ss_cold (rating, signoff sim on 469c85e)
+     - 1.890 V at ff_hot, 1.831 V at tt, 1.728 V at ss_cold (rating, CI of 39d3133)
      - An over-range pin step that starts 0.15 to 0.6 ns after the CK edge of a sampling slot
        drags the released top plate down with its bottom plates until S_B opens, to about
        -0.57 V, with the S_T dummies' gates at VDD ('Top plates dragged below ground after a
        sampling edge').
 
 Budgets of the architecture plan are missed, though no row rests on them alone. In the clean-clone
-CI run of commit ecfba9b on this machine the model bench took 5.7 to 8.3 minutes a sample against
-6, the power deck with the routed logic 16.1 minutes against 10, the ramp deck 17.0 to 17.8 minutes
-against 15 and the whole run 72 minutes against 60. The logic with its clock tree takes 0.519 mW
-against the plan's 400 uW, within the 1.0 mW of the power row. The comparator offset budget of 4 mV
+CI run of commit 39d3133 on this machine the power deck with the routed logic took 12.3 minutes
+against 10. The whole run took 49 minutes, within its 60 minutes but not the 30 that it aims at.
+The model bench took 4.2 to 5.4 minutes a sample against 6 and the ramp deck 12.0 to 12.4 minutes
+against 15, where the run of commit ecfba9b took up to 8.3 and 17.8 minutes on the same decks.
+The logic with its clock tree takes 0.519 mW against the plan's 400 uW, within the 1.0 mW of the
+power row. The comparator offset budget of 4 mV
 is met at tt and ss_cold and missed at ff_hot (4.98 mV). The top-plate parasitic leaves k at
 0.747, 0.770 and 0.707 at tt, ss_cold and ff_hot against 0.87. The star node's share of the
 sampled charge is 0.34, 0.32 and 0.35 against 0.17 (``make star`` on commit ecfba9b).

@@ -520,7 +520,8 @@ just sampled reads 1.890 V from gate to channel at ff_hot (swap at 0.25 ns), 1.8
 (0.35 ns) and 1.728 V at ss_cold (0.6 ns), against 1.65 V. In range it reads 1.643, 1.562 and
 1.445 V, and S_B stays at 1.404 V from gate to drain and 1.454 V from drain to source
 (``signoff sim signoff/nesta.toml rating --corner tt,ss_cold,ff_hot --at overrange=0,1 --at
-edge=0,1`` on commit 469c85e, extracted sampler).
+edge=0,1`` on commit 469c85e, extracted sampler, and the same in the clean-clone CI run of commit
+39d3133).
 
 G falls 0.21, 0.26 and 0.38 ns after the CK edge at ff_hot, tt and ss_cold, and releases the top
 plate. S_B still passes a falling pin until REL has pulled its gate under the new pin level, about

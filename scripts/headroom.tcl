@@ -265,6 +265,9 @@ proc headroom::pair_name {model first second} {
 # inverted surface that follows the source and drain.
 proc headroom::worst {table instances devices {rule off}} {
     variable conducting
+    if {$rule ni {off accumulation}} {
+        error "gate to bulk rule is off or accumulation, not $rule"
+    }
     set times [measure::column $table time]
     set worst [dict create volts -1.0 device {} pair {} time 0.0]
     set skipped [dict create volts 0.0 device {}]

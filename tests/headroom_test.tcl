@@ -414,6 +414,8 @@ test headroom_gate_bulk_accumulating_side {
     }
     set worst [headroom::worst $table x1 [gate_devices XM]]
     check_close [dict get $worst by_pair "gate to bulk" volts] 0.9 1e-9
+    check_error {headroom::worst $table x1 [gate_devices XM] inversion} \
+        "off or accumulation, not inversion"
 }
 
 test headroom_bad_arguments_fail {

@@ -87,9 +87,9 @@ while the released top plate still follows its bottom plates until S_B opens. Ov
 step drags the plate to its junctions' level, and the S_T dummy of the channel just sampled reads
 1.890 V from gate to channel at ff_hot, 1.831 V at tt and 1.728 V at ss_cold. That row
 (sampler_edge_gate_rating_overrange) is open after three attempts ('Top plates dragged below ground
-after a sampling edge' in `doc/failures.rst`, records in `signoff/attempts`). The rating rows and
-their figures come from `signoff sim signoff/nesta.toml rating --corner tt,ss_cold,ff_hot --at
-overrange=0,1 --at edge=0,1` on commit 469c85e.
+after a sampling edge' in `doc/failures.rst`, records in `signoff/attempts`). The rating figures
+come from the clean-clone CI run of commit 39d3133, which read every other figure of this table as
+the run of ecfba9b did.
 
 An ideal converter on this ramp reads 0.50 LSB against the ideal transfer and 0.48 LSB against its
 own line, because each channel's place inside an LSB sweeps a whole LSB over its 32 conversions.
@@ -229,35 +229,37 @@ eight threads here with the rating bench) and `make star` (the star's share, und
 | flow/ | the logic's stock OpenROAD flow: its settings, SDC, hooks and the final timing script |
 | tests/ | Tcl tests of the measurements (`tests/run.tcl`), logic benches (`tests/logic/`), planted faults (`tests/faults/`), project inputs (`tests/cases/`: netlists and tables of the tests, the model's parameter files, the crossed-corner, sine and star configurations) |
 | layout/ | one Magic script for each drawn cell, `nesta_carray` and `nesta_sampler` |
-| signoff/ | the three sign-off configurations, the locked limits and the pending list |
+| signoff/ | the three sign-off configurations, the locked limits, the pending list and, in `attempts/`, the records of the attempts on a row left open |
 | doc/ | the datasheet (`datasheet.rst`) and its plots, which `make plots` draws with `scripts/plots.tcl`, the design review table, the design failures, the logic flow (`flow.rst`), the drawn cells (`layout.rst`) and their pictures, which `make layout-png` generated with `scripts/layout_png.py` |
 
 ## Run times
 
 Wall time of each ngspice run or command (one thread each, eight at a time on this machine's 8
 cores, beside the drawn cells' configurations in the first minutes), from its deck's or command's
-and its log's file times, in the clean-clone CI run of commit ecfba9b, against the plan's budgets.
-The CI runs of commits cefc754 and 0364618 are given beside it. The run of ecfba9b took 16 to 30%
-less time than that of cefc754 on the ramp, skew, offset and power decks, and the machine of
-0364618 ran them in about half the time. Each bench's time limit in `signoff/nesta.toml` is at
-least twice its longest time.
+and its log's file times, in the clean-clone CI run of commit 39d3133, against the plan's budgets.
+The CI runs of commits ecfba9b and 0364618 are given beside it. The circuits of 39d3133 and
+ecfba9b are the same, and the rating bench of 39d3133 has six more runs; the run of 39d3133 took
+25 to 45% less time on every deck, so the machine's speed from run to run moves these figures more
+than the decks do. Each bench's time limit in `signoff/nesta.toml` is at least twice its longest
+time.
 
-| Run | CI of ecfba9b | CI of cefc754 | CI of 0364618 | Budget |
+| Run | CI of 39d3133 | CI of ecfba9b | CI of 0364618 | Budget |
 |---|---|---|---|---|
-| ramp, whole converter, 1.36 us | 1,017 to 1,066 s, median 1,044 s | 1,218 to 1,265 s | 633 to 673 s | 15 min |
-| skew, one sample (one run of ten slots) | 186 to 388 s, median 197 s | 227 to 470 s | 133 to 193 s | 4.5 min |
-| offset, one sample, both ends | 24 to 38 s, median 28 s | 30 to 47 s | 18 to 33 s | 0.5 min |
-| settle, rampdrv, cmpstress, one corner | settle 71 to 80 s; rampdrv 11 to 13 s; cmpstress 24 s | 101 to 122 s, 15 to 22 s, 43 s | 77 s, 7 s, 12 s | |
-| rating, whole converter, 162 ns, one input | 149 to 204 s, median 196 s | | | |
-| model bench, one sample (extraction with fixed levels, noise and model) | 339 to 497 s, median 349 s | 443 to 608 s | | 6 min |
-| agreement bench, one sample (sine and extraction side by side) | 1,055 to 1,187 s, median 1,145 s | 1,319 to 1,522 s | | 21 min |
-| power, 160 ns with the routed logic as transistors | 965 s | 1,264 s | 550 s (synthesised logic) | 10 min |
-| planted faults, after every other check | 347 s | 430 s | | 15 min |
-| flow, `make flow` on two cores | 184 s | 196 s | | |
-| CI, every configuration | 4,294 s (72 min) | 5,327 s (89 min) | 2,023 s (34 min) | 60 min, aiming at 30 |
+| ramp, whole converter, 1.36 us | 718 to 746 s, median 739 s | 1,017 to 1,066 s | 633 to 673 s | 15 min |
+| skew, one sample (one run of ten slots) | 131 to 268 s, median 148 s | 186 to 388 s | 133 to 193 s | 4.5 min |
+| offset, one sample, both ends | 16 to 30 s, median 20 s | 24 to 38 s | 18 to 33 s | 0.5 min |
+| settle, rampdrv, cmpstress, one corner | settle 58 to 72 s; rampdrv 8 to 9 s; cmpstress 14 s | 71 to 80 s, 11 to 13 s, 24 s | 77 s, 7 s, 12 s | |
+| rating, whole converter, swaps in track windows, 162 ns, one input | 82 to 186 s, median 102 s | 149 to 204 s | | |
+| rating, whole converter, swaps after sampling edges, 115 ns, one input | 59 to 73 s, median 70 s | | | |
+| model bench, one sample (extraction with fixed levels, noise and model) | 251 to 325 s, median 265 s | 339 to 497 s | | 6 min |
+| agreement bench, one sample (sine and extraction side by side) | 742 to 820 s, median 768 s | 1,055 to 1,187 s | | 21 min |
+| power, 160 ns with the routed logic as transistors | 737 s | 965 s | 550 s (synthesised logic) | 10 min |
+| planted faults, after every other check | 186 s | 347 s | | 15 min |
+| flow, `make flow` on two cores | 117 s | 184 s | | |
+| CI, every configuration | 2,940 s (49 min) | 4,294 s (72 min) | 2,023 s (34 min) | 60 min, aiming at 30 |
 
-The rating bench is new in the run of ecfba9b, six runs of about 3 minutes. CI stays over its
-60-minute budget on this machine, and the budget is listed in `signoff/pending` (key `cpu_budget`)
+In the run of 39d3133 the power deck alone is over its budget, and the whole run is within its
+60 minutes but not the 30 that it aims at; both are listed in `signoff/pending` (key `cpu_budget`)
 with the attempts made.
 
 With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
