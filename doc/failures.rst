@@ -546,11 +546,11 @@ Three attempts, each recorded under ``signoff/attempts`` with its runs, were tak
   50 mV and S_B at 1.525 V from drain to source at ff_hot.
 
 A swap that starts as G falls reaches the plate before S_B can open at any release speed, and S_B
-must open after S_G for the global top-plate sampling to set the instant. The only clamp on the
-plate within reach is its own junctions, and every device whose gate is at VDD on that plate then
-sees more than 1.65 V: the dummies, which the top-plate floor needs at once, and S_T while it turns
-off. The row ``sampler_edge_gate_rating_overrange`` stays open with 1.890 V at ff_hot. In range the
-case is met at every corner, with 7 mV to spare at ff_hot.
+must open after S_G for the global top-plate sampling to set the instant. The plate's junctions
+and the channels of S_TP and S_T only hold it near -0.57 V, so every device whose gate is at VDD
+on that plate sees more than 1.65 V: the dummies, which the top-plate floor needs at once, and S_T
+while it turns off. The row ``sampler_edge_gate_rating_overrange`` stays open with 1.890 V at
+ff_hot. In range the case is met at the three locked corners, with 7 mV to spare at ff_hot.
 
 The S_B reading of the last note was no rating case. An NMOS whose gate is above its bulk has a
 depleted or inverted surface that follows its source and drain, so the oxide sees gate to source

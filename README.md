@@ -238,8 +238,8 @@ Wall time of each ngspice run or command (one thread each, eight at a time on th
 cores, beside the drawn cells' configurations in the first minutes), from its deck's or command's
 and its log's file times, in the clean-clone CI run of commit 39d3133, against the plan's budgets.
 The CI runs of commits ecfba9b and 0364618 are given beside it. The circuits of 39d3133 and
-ecfba9b are the same, and the rating bench of 39d3133 has six more runs; the run of 39d3133 took
-25 to 45% less time on every deck, so the machine's speed from run to run moves these figures more
+ecfba9b are the same, and the rating bench of 39d3133 has six more runs. The run of 39d3133 took
+15 to 46% less time on each deck, so the machine's speed from run to run moves these figures more
 than the decks do. Each bench's time limit in `signoff/nesta.toml` is at least twice its longest
 time.
 
@@ -259,7 +259,7 @@ time.
 | CI, every configuration | 2,940 s (49 min) | 4,294 s (72 min) | 2,023 s (34 min) | 60 min, aiming at 30 |
 
 In the run of 39d3133 the power deck alone is over its budget, and the whole run is within its
-60 minutes but not the 30 that it aims at; both are listed in `signoff/pending` (key `cpu_budget`)
+60 minutes but not the 30 that it aims at. Both are listed in `signoff/pending` (key `cpu_budget`)
 with the attempts made.
 
 With the routed logic in place of the synthesised netlist, the power deck sets KLU too and takes
